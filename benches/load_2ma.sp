@@ -1,0 +1,28 @@
+Appvane load_2ma: converter at 2 mA from its steady state
+.include ../cells/bias.spice
+.include ../cells/error_amp.spice
+.include ../cells/vco.spice
+.include ../cells/peak_comp.spice
+.include ../cells/zcd_comp.spice
+.include ../cells/pwm_logic.spice
+.include ../cells/driver.spice
+.include ../cells/power_core.spice
+.include ../cells/buck.spice
+.include board.inc
+
+* ENABLE AND LOAD
+ven ensrc 0 {vdd}
+ren ensrc en 1k
+vsense out sense 0
+rload load 0 600
+
+.ic v(out)=1.2 v(xdut.ve)=VE2
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(xdut.gp) v(sw) v(pvin) v(avin) i(vpvin) i(vavin) i(vload) i(lout)
+tran 1n 150u
+wrdata wave.txt v(out) v(xdut.gp) v(sw) v(pvin) v(avin) i(vpvin) i(vavin) i(vload) i(lout)
+.endc
+.end

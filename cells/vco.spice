@@ -1,0 +1,118 @@
+.subckt vco avin agnd en ib ve vout clk set ramp spill
+
+* ENABLE
+xenp enb en avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xenn enb en agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xboff ib en avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; parks the mirrors while disabled
+
+* BIAS MIRROR
+xpbias ib ib avin avin sg13_hv_pmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; unit cell, 2 uA, long for low CLM
+xptrip trip ib avin avin sg13_hv_pmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xpclamp x ib avin avin sg13_hv_pmos w=20u l=8u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; five units, 10 uA clamp
+xpmin z ib avin avin sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 1 % of the clamp
+
+* TRIP REFERENCE
+xrt1 trip t11 agnd rppd w=0.5u l=48u
+xrt2 t11 t10 agnd rppd w=0.5u l=48u
+xrt3 t10 t9 agnd rppd w=0.5u l=48u
+xrt4 t9 t8 agnd rppd w=0.5u l=48u
+xrt5 t8 fref agnd rppd w=0.5u l=48u
+xrt6 fref t6 agnd rppd w=0.5u l=48u
+xrt7 t6 t5 agnd rppd w=0.5u l=48u
+xrt8 t5 t4 agnd rppd w=0.5u l=48u
+xrt9 t4 t3 agnd rppd w=0.5u l=48u
+xrt10 t3 t2 agnd rppd w=0.5u l=48u
+xrt11 t2 t1 agnd rppd w=0.5u l=48u
+xrt12 t1 agnd agnd rppd w=0.5u l=48u
+
+* VE TO CURRENT
+xnvea x ve sa agnd sg13_hv_nmos w=2u l=4.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; K near 27 uA/V2
+xnena sa en agnd agnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xnveb z ve sb agnd sg13_hv_nmos w=2u l=4.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copy for the charging branch
+xnenb sb en agnd agnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* CLAMP AND SPILL
+xpspill x x avin avin sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; takes the excess over the clamp
+xpsout spill x avin avin sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xpscopy z x avin avin sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xpchg z z avin avin sg13_hv_pmos w=20u l=8u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; min(I_ve + I_min, I_clamp)
+xpramp ramp z avin avin sg13_hv_pmos w=20u l=8u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+
+* FOLDBACK
+xpftail ft ib avin avin sg13_hv_pmos w=1.8u l=8u ng=2 as=0.612p ad=0.342p ps=4.96u pd=2.56u ; 0.9 uA
+xpfa fa vout ft ft sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide linear range
+xpfb agnd fref ft ft sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnfd fa fa agnd agnd sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnfo x fa agnd agnd sg13_hv_nmos w=10u l=2u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u ; steals up to 90 % of the clamp
+
+* RAMP CAPACITOR
+xcramp avin ramp avin avin sg13_hv_pmos w=160u l=10u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; 8 pF, inverted over 0 to 0.6 V
+xndis ramp clkd agnd agnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xnhold ramp enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* TRIP COMPARATOR
+xpct ct ib avin avin sg13_hv_pmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xpc1 c1 ramp ct ct sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xpc2 c2 trip ct ct sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xnc1 c1 c1 agnd agnd sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnc2 c2 c1 agnd agnd sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xns2 o2 c2 agnd agnd sg13_hv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xps2 o2 ib avin avin sg13_hv_pmos w=8u l=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; 4 uA for a quick recovery after reset
+xnoff o2 enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpt t o2 avin avin sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnt t o2 agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* RESET LATCH
+xpl1 l1 t avin avin sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpl2 qb q l1 avin sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnl1 qb t agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnl2 qb q agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpl3 l3 qb avin avin sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpl4 l4 rd l3 avin sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpl5 q enb l4 avin sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xnl3 q qb agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnl4 q rd agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnl5 q enb agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* PULSE WIDTH DELAY
+xpd1 d1 q avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnd1 d1 q agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpds ds ib avin avin sg13_hv_pmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; starved to the unit current
+xpd2 d2 d1 ds avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnd2 d2 d1 agnd agnd sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow release holds the latch reset
+xcd2 d2 agnd cap_cmim w=4u l=4u ; sets the 20 ns pulse
+xpd3 d3 d2 avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnd3 d3 d2 agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpd4 rd d3 avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnd4 rd d3 agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* CLOCK DRIVERS
+xpqb qo q avin avin sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnqb qo q agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpkd clkd qo avin avin sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xnkd clkd qo agnd agnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xpko clk qo avin avin sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnko clk qo agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* SET PULSE
+xpxs xs ib avin avin sg13_hv_pmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xpx1 x1 clkd xs avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnx1 x1 clkd agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcx1 x1 agnd cap_cmim w=2u l=2u ; sets the set pulse width
+xpx2 x2 x1 avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnx2 x2 x1 agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpx3 x3 x2 avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnx3 x3 x2 agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xps1 s1 clkd avin avin sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xps2n set x3 s1 avin sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xns1 set clkd agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xns2n set x3 agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* WIRE LOADS
+cwramp ramp agnd 20f ; estimate
+cwtrip trip agnd 10f ; estimate
+cwx x agnd 10f ; estimate
+cwz z agnd 10f ; estimate
+cwclkd clkd agnd 15f ; estimate
+
+.ends

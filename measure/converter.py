@@ -1,0 +1,61 @@
+"""Steady-state converter figures from a bench's waveform file, printed as name = value."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import figures
+from .waveform import MeasureError, read, seconds
+
+COLUMNS = ["v(out)", "v(xdut.gp)", "v(sw)", "v(pvin)", "v(avin)", "i(vpvin)", "i(vavin)", "i(vload)", "i(lout)"]
+
+
+def steady(columns, start):
+    """Every figure that the converter benches print, over the whole cycles after start."""
+    time = columns["time"]
+    gate = columns["v(xdut.gp)"]
+    supply = columns["v(pvin)"]
+    edges = figures.cycles(figures.crossings(time, gate - supply / 2, 0.0, rising=False), start)
+    first, last = edges[0], edges[-1]
+    power_in = supply * columns["i(vpvin)"] + columns["v(avin)"] * columns["i(vavin)"]
+    power_out = columns["v(out)"] * columns["i(vload)"]
+    hertz = figures.frequency(edges)
+    diode = figures.time_outside(time, columns["v(sw)"], -0.3, float(supply.max()) + 0.3, first, last)
+    return {
+        "vout_avg": figures.mean_between(time, columns["v(out)"], first, last),
+        "ripple_mv": 1e3 * figures.ripple(time, columns["v(out)"], first, last),
+        "fsw_khz": 1e-3 * hertz,
+        "fsw_mhz": 1e-6 * hertz,
+        "period_spread_pct": figures.period_spread_pct(edges),
+        "efficiency_pct": 100 * figures.efficiency(time, power_in, power_out, first, last),
+        "iq_ua": 1e6 * figures.mean_between(time, columns["i(vavin)"], first, last),
+        "diode_ns": 1e9 * diode / (len(edges) - 1),
+        "peak_spread_pct": figures.spread_pct(figures.cycle_peaks(time, columns["i(lout)"], edges)),
+        "peak_ma": 1e3 * float(columns["i(lout)"][(time >= first) & (time <= last)].max()),
+        "cycles": len(edges) - 1,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--tstop", required=True, help="end of the transient, as in the deck (40u)")
+    parser.add_argument("--start", required=True, help="start of the measuring window (20u)")
+    parser.add_argument("--figures", required=True, help="names to print, with commas")
+    parser.add_argument("--file", default=str(Path(os.environ.get("SIGNOFF_DIR", ".")) / "wave.txt"))
+    args = parser.parse_args(argv)
+    try:
+        found = steady(read(args.file, COLUMNS, seconds(args.tstop)), seconds(args.start))
+        names = args.figures.split(",")
+        if unknown := [name for name in names if name not in found]:
+            raise MeasureError(f"no figure named {', '.join(unknown)}")
+    except MeasureError as error:
+        print(f"measure failed: {error}", file=sys.stderr)
+        return 1
+    for name in names:
+        print(f"{name} = {found[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

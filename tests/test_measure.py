@@ -1,0 +1,219 @@
+import numpy as np
+import pytest
+
+from cases import synthetic
+from measure import converter, figures, loop, startup, step
+from measure.waveform import MeasureError, read
+
+CASES = synthetic.__file__.rsplit("/", 1)[0]
+
+
+# READER
+
+@pytest.mark.parametrize("name", ["truncated.txt", "garbled.txt", "short_run.txt"])
+def test_bad_files_fail(name):
+    with pytest.raises(MeasureError):
+        read(f"{CASES}/{name}", converter.COLUMNS, 20e-6)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such"):
+        read(tmp_path / "wave.txt", converter.COLUMNS, 1e-6)
+
+
+def test_missing_column_fails(tmp_path):
+    path = synthetic.step(tmp_path / "wave.txt", [])
+    with pytest.raises(MeasureError, match="no column"):
+        read(path, converter.COLUMNS, 60e-6)
+
+
+@pytest.mark.parametrize("name", ["truncated.txt", "garbled.txt", "short_run.txt", "absent.txt"])
+def test_command_exits_nonzero_on_bad_input(name, capsys):
+    code = converter.main(["--tstop", "20u", "--start", "5u", "--figures", "vout_avg", "--file", f"{CASES}/{name}"])
+    assert code == 1
+    assert "vout_avg" not in capsys.readouterr().out
+
+
+# EDGES
+
+def test_crossings_keep_direction():
+    time = np.linspace(0, 10, 1001)
+    signal = np.where((time > 2) & (time < 5), 1.0, 0.0)
+    assert figures.crossings(time, signal, 0.5, rising=True) == pytest.approx([2.005], abs=0.006)
+    assert figures.crossings(time, signal, 0.5, rising=False) == pytest.approx([4.995], abs=0.006)
+
+
+def test_period_spread_uses_falling_gate_edges(tmp_path):
+    path = synthetic.uneven(tmp_path / "wave.txt")
+    found = converter.steady(read(path, converter.COLUMNS, 20e-6), 1e-6)
+    assert found["period_spread_pct"] == pytest.approx(20.0, abs=0.3)
+
+
+# STEADY STATE
+
+@pytest.fixture
+def steady(tmp_path):
+    path = synthetic.converter(tmp_path / "wave.txt")
+    return converter.steady(read(path, converter.COLUMNS, 20e-6), 5e-6)
+
+
+def test_frequency(steady):
+    assert steady["fsw_mhz"] == pytest.approx(1.0, rel=1e-3)
+    assert steady["fsw_khz"] == pytest.approx(1000.0, rel=1e-3)
+
+
+def test_average_and_ripple(steady):
+    assert steady["vout_avg"] == pytest.approx(1.2, abs=1e-4)
+    assert steady["ripple_mv"] == pytest.approx(10.0, rel=0.01)
+
+
+def test_efficiency_and_quiescent_current(steady):
+    assert steady["efficiency_pct"] == pytest.approx(85.0, abs=0.1)
+    assert steady["iq_ua"] == pytest.approx(50.0, rel=1e-3)
+
+
+def test_diode_time(steady):
+    assert steady["diode_ns"] == pytest.approx(5.0, abs=1.1)
+
+
+def test_reversed_supply_current_fails(tmp_path):
+    path = synthetic.converter(tmp_path / "wave.txt")
+    columns = read(path, converter.COLUMNS, 20e-6)
+    columns["i(vpvin)"] = -columns["i(vpvin)"]
+    columns["i(vavin)"] = -columns["i(vavin)"]
+    with pytest.raises(MeasureError, match="not positive"):
+        converter.steady(columns, 5e-6)
+
+
+def test_too_few_cycles_fail(tmp_path):
+    path = synthetic.converter(tmp_path / "wave.txt")
+    with pytest.raises(MeasureError, match="edges"):
+        converter.steady(read(path, converter.COLUMNS, 20e-6), 18.5e-6)
+
+
+def test_command_prints_figures(tmp_path, capsys):
+    path = synthetic.converter(tmp_path / "wave.txt")
+    assert converter.main(["--tstop", "20u", "--start", "5u", "--figures", "efficiency_pct,fsw_mhz", "--file", str(path)]) == 0
+    lines = capsys.readouterr().out.split("\n")
+    assert lines[0].startswith("efficiency_pct = 85")
+    assert lines[1].startswith("fsw_mhz = 1")
+
+
+# LOAD STEP
+
+def step_figures(tmp_path, dips):
+    path = synthetic.step(tmp_path / "wave.txt", dips)
+    return step.step_figures(read(path, step.COLUMNS, 60e-6), 10e-6, 2e-6)
+
+
+def test_single_dip(tmp_path):
+    found = step_figures(tmp_path, [(10e-6, 0.030, 10e-6)])
+    assert found["vout_before"] == pytest.approx(1.2, abs=1e-4)
+    assert found["undershoot_mv"] == pytest.approx(31.0, abs=0.1)
+    assert 9.0 < found["recovery_us"] < 9.8
+
+
+@pytest.mark.parametrize("depths, recovery", [((0.020, 0.035), 18.46), ((0.035, 0.020), 16.78)])
+def test_deepest_dip_and_last_exit_in_both_orders(tmp_path, depths, recovery):
+    found = step_figures(tmp_path, [(10e-6, depths[0], 3e-6), (25e-6, depths[1], 3e-6)])
+    assert found["undershoot_mv"] == pytest.approx(36.0, abs=0.2)
+    assert found["recovery_us"] == pytest.approx(recovery, abs=0.3)
+
+
+def test_unrecovered_output_fails(tmp_path):
+    with pytest.raises(MeasureError, match="still outside"):
+        step_figures(tmp_path, [(10e-6, 0.030, 1e-3)])
+
+
+# LOOP GAIN
+
+TONES = [10e3, 20e3, 30e3, 40e3, 50e3, 60e3, 70e3, 80e3, 100e3, 120e3, 150e3]
+
+
+def type_two(scale):
+    def gain(f):
+        s = 2j * np.pi * f
+        return scale * (1 + s / (2 * np.pi * 10e3)) / (s * s * (1 + s / (2 * np.pi * 300e3)))
+    return gain
+
+
+def exact_margin(gain):
+    grid = np.geomspace(1e3, 1e6, 200001)
+    values = gain(grid)
+    k = np.nonzero(np.abs(values) < 1)[0][0]
+    return 180 + np.degrees(np.angle(values[k])) % 360 - 360, grid[k]
+
+
+def test_phase_margin_of_known_loop(tmp_path):
+    gain = type_two(2.4e10)
+    path = synthetic.loop(tmp_path / "wave.txt", TONES, gain)
+    degrees, crossing = loop.margin(read(path, loop.COLUMNS, 120e-6), TONES, 20e-6, 120e-6)
+    expected, at = exact_margin(gain)
+    assert degrees == pytest.approx(expected, abs=1.0)
+    assert crossing == pytest.approx(at, rel=0.03)
+
+
+def test_doubled_gain_moves_the_margin(tmp_path):
+    low, _ = exact_margin(type_two(2.4e10))
+    high, _ = exact_margin(type_two(4.8e10))
+    assert abs(low - high) > 3
+    path = synthetic.loop(tmp_path / "wave.txt", TONES, type_two(4.8e10))
+    degrees, _ = loop.margin(read(path, loop.COLUMNS, 120e-6), TONES, 20e-6, 120e-6)
+    assert degrees == pytest.approx(high, abs=1.0)
+
+
+def test_positive_feedback_is_not_a_margin(tmp_path):
+    gain = type_two(2.4e10)
+    path = synthetic.loop(tmp_path / "wave.txt", TONES, lambda f: -gain(f))
+    degrees, _ = loop.margin(read(path, loop.COLUMNS, 120e-6), TONES, 20e-6, 120e-6)
+    expected, _ = exact_margin(gain)
+    assert abs(degrees - expected) > 170
+
+
+def test_gain_that_never_crosses_fails(tmp_path):
+    path = synthetic.loop(tmp_path / "wave.txt", TONES, type_two(1e8))
+    with pytest.raises(MeasureError, match="cross"):
+        loop.margin(read(path, loop.COLUMNS, 120e-6), TONES, 20e-6, 120e-6)
+
+
+def test_window_without_whole_tone_periods_fails(tmp_path):
+    path = synthetic.loop(tmp_path / "wave.txt", TONES, type_two(2.4e10))
+    with pytest.raises(MeasureError, match="whole number"):
+        loop.margin(read(path, loop.COLUMNS, 120e-6), TONES, 25e-6, 120e-6)
+
+
+# CCM PEAKS
+
+@pytest.mark.parametrize("peaks", [(0.15, 0.17), (0.17, 0.15)])
+def test_alternating_peaks_spread(tmp_path, peaks):
+    path = synthetic.subharmonic(tmp_path / "wave.txt", peaks)
+    found = converter.steady(read(path, converter.COLUMNS, 20e-6), 2e-6)
+    assert found["peak_spread_pct"] == pytest.approx(100 * 0.01 / 0.16, rel=0.02)
+    assert found["peak_ma"] == pytest.approx(170, rel=0.005)
+
+
+def test_steady_peaks_have_no_spread(tmp_path):
+    path = synthetic.subharmonic(tmp_path / "wave.txt", (0.16,))
+    found = converter.steady(read(path, converter.COLUMNS, 20e-6), 2e-6)
+    assert found["peak_spread_pct"] < 0.1
+
+
+# START-UP
+
+def test_startup_time_and_peak(tmp_path):
+    path = synthetic.startup(tmp_path / "wave.txt", rise=100e-6)
+    found = startup.startup_figures(read(path, startup.COLUMNS, 150e-6), 2e-6)
+    assert found["startup_vout_us"] == pytest.approx(97.0 + 0.25, abs=0.3)
+    assert found["peak_il_ma"] == pytest.approx(180, rel=1e-3)
+
+
+def test_startup_overshoot_counts_until_it_settles(tmp_path):
+    path = synthetic.startup(tmp_path / "wave.txt", rise=50e-6, overshoot=0.1)
+    found = startup.startup_figures(read(path, startup.COLUMNS, 150e-6), 2e-6)
+    assert found["startup_vout_us"] == pytest.approx(50 + 10e-6 * np.log(0.1 / 0.036) * 1e6, abs=0.5)
+
+
+def test_output_that_never_arrives_fails(tmp_path):
+    path = synthetic.startup(tmp_path / "wave.txt", rise=400e-6)
+    with pytest.raises(MeasureError):
+        startup.startup_figures(read(path, startup.COLUMNS, 150e-6), 2e-6)
