@@ -16,7 +16,7 @@ ren ensrc en 1k
 vsense out sense 0
 rload load 0 12
 
-.ic v(out)=1.2 v(xdut.ve)=VE100
+.ic v(out)=1.2 v(xdut.ve)=1.6
 
 .control
 set wr_singlescale

@@ -16,7 +16,7 @@ ren ensrc en 1k
 vsense out sense 0
 rload load 0 600
 
-.ic v(out)=1.2 v(xdut.ve)=VE2
+.ic v(out)=1.2 v(xdut.ve)=0.9
 
 .control
 set wr_singlescale

@@ -17,7 +17,7 @@ vsense out sense 0
 rload load 0 240
 istep load 0 pwl(0 0 15u 0 16u 45m)
 
-.ic v(out)=1.2 v(xdut.ve)=VE5
+.ic v(out)=1.2 v(xdut.ve)=1.0
 
 .control
 set wr_singlescale

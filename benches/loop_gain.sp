@@ -10,7 +10,7 @@ Appvane loop_gain: loop gain from tones injected into the output sense, at 50 mA
 .include ../cells/buck.spice
 .include board.inc
 
-.param rl=24 ve_start=VE50
+.param rl=24 ve_start=1.4
 
 * ENABLE AND LOAD
 ven ensrc 0 {vdd}
@@ -36,7 +36,7 @@ save v(out) v(sense)
 tran 1n 120u
 wrdata wave50.txt v(out) v(sense)
 alterparam rl=240
-alterparam ve_start=VE5
+alterparam ve_start=1.0
 reset
 tran 1n 120u
 wrdata wave5.txt v(out) v(sense)

@@ -23,8 +23,8 @@ xnnboff nb enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.6
 xnfloor sns nb agnd agnd sg13_hv_nmos w=72u l=10u ng=36 as=14.28p ad=13.68p ps=90.28u pd=85.68u ; 72 uA, plus 8 uA through the comparator
 
 * SPILL RECTIFIER
-xnsd spill spill agnd agnd sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xnso sns spill agnd agnd sg13_hv_nmos w=40u l=4u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u ; times ten into the threshold
+xnsd spill spill agnd agnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; short, so the node recovers quickly after the slope drops
+xnso sns spill agnd agnd sg13_hv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; times ten into the threshold
 xnsoff spill enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SLOPE CURRENT
@@ -34,8 +34,8 @@ xpr1 agnd ramp f1 f1 sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4
 xpr2 agnd agnd f2 f2 sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; replica at zero ramp
 xnv1 spill f1 v1 agnd sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xnv2 pr f2 v2 agnd sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xrv1 v1 agnd agnd rppd w=0.5u l=115u ; 15 uA/V slope
-xrv2 v2 agnd agnd rppd w=0.5u l=115u
+xrv1 v1 agnd agnd rppd w=0.5u l=80u ; 15 uA/V slope
+xrv2 v2 agnd agnd rppd w=0.5u l=80u
 xprd pr pr avin avin sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xpro spill pr avin avin sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; returns the zero-ramp offset
 xnf1off f1 enb agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -64,8 +64,24 @@ xnr1o rst ob agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u
 xnr2o rst runb agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * WIRE LOADS
+* Keep a few fF on every logic and stack node, for the same solver reason as in the vco.
 cwg g agnd 10f ; estimate
 cwo1 o1 agnd 5f ; estimate
 cwspill spill agnd 10f ; estimate
-
+cwenb enb agnd 3f ; estimate
+cwbb bb agnd 3f ; estimate
+cwrunb runb agnd 3f ; estimate
+cwrb1 rb1 agnd 3f ; estimate
+cwrun run agnd 3f ; estimate
+cwr1 r1 agnd 3f ; estimate
+cwob ob agnd 3f ; estimate
+cwo2 o2 agnd 3f ; estimate
+cwc2 c2 agnd 3f ; estimate
+cwca ca agnd 3f ; estimate
+cwcb cb agnd 3f ; estimate
+cwf1 f1 agnd 3f ; estimate
+cwf2 f2 agnd 3f ; estimate
+cwv1 v1 agnd 3f ; estimate
+cwv2 v2 agnd 3f ; estimate
+cwpr pr agnd 3f ; estimate
 .ends

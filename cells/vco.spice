@@ -9,7 +9,8 @@ xboff ib en avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xpbias ib ib avin avin sg13_hv_pmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; unit cell, 2 uA, long for low CLM
 xptrip trip ib avin avin sg13_hv_pmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xpclamp x ib avin avin sg13_hv_pmos w=20u l=8u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; five units, 10 uA clamp
-xpmin z ib avin avin sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 1 % of the clamp
+xpmin1 mn ib avin avin sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; two long devices give about 1 % of the clamp
+xpmin2 ramp ib mn avin sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * TRIP REFERENCE
 xrt1 trip t11 agnd rppd w=0.5u l=48u
@@ -35,7 +36,7 @@ xnenb sb en agnd agnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u 
 xpspill x x avin avin sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; takes the excess over the clamp
 xpsout spill x avin avin sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xpscopy z x avin avin sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xpchg z z avin avin sg13_hv_pmos w=20u l=8u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; min(I_ve + I_min, I_clamp)
+xpchg z z avin avin sg13_hv_pmos w=20u l=8u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; min(I_ve, I_clamp)
 xpramp ramp z avin avin sg13_hv_pmos w=20u l=8u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 
 * FOLDBACK
@@ -46,7 +47,7 @@ xnfd fa fa agnd agnd sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 xnfo x fa agnd agnd sg13_hv_nmos w=10u l=2u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u ; steals up to 90 % of the clamp
 
 * RAMP CAPACITOR
-xcramp avin ramp avin avin sg13_hv_pmos w=160u l=10u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; 8 pF, inverted over 0 to 0.6 V
+xcramp avin ramp avin avin sg13_hv_pmos w=168u l=10u ng=18 as=34.72p ad=31.92p ps=194.1u pd=174.8u ; 8.4 pF, inverted over 0 to 0.6 V
 xndis ramp clkd agnd agnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xnhold ramp enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -56,7 +57,7 @@ xpc1 c1 ramp ct ct sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.
 xpc2 c2 trip ct ct sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xnc1 c1 c1 agnd agnd sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnc2 c2 c1 agnd agnd sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xns2 o2 c2 agnd agnd sg13_hv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xns2 o2 c2 agnd agnd sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; small gate keeps the trip fast
 xps2 o2 ib avin avin sg13_hv_pmos w=8u l=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; 4 uA for a quick recovery after reset
 xnoff o2 enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpt t o2 avin avin sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -77,10 +78,10 @@ xnl5 q enb agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u
 * PULSE WIDTH DELAY
 xpd1 d1 q avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnd1 d1 q agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpds ds ib avin avin sg13_hv_pmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; starved to the unit current
-xpd2 d2 d1 ds avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpd2 ds d1 avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrd2 ds d2 agnd rppd w=0.5u l=200u ; RC delay, independent of the supply
 xnd2 d2 d1 agnd agnd sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow release holds the latch reset
-xcd2 d2 agnd cap_cmim w=4u l=4u ; sets the 20 ns pulse
+xcd2 d2 agnd cap_cmim w=13u l=13u ; sets the 20 ns pulse
 xpd3 d3 d2 avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnd3 d3 d2 agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpd4 rd d3 avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -95,10 +96,10 @@ xpko clk qo avin avin sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u p
 xnko clk qo agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SET PULSE
-xpxs xs ib avin avin sg13_hv_pmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xpx1 x1 clkd xs avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpx1 xs clkd avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrx1 xs x1 agnd rppd w=0.5u l=100u
 xnx1 x1 clkd agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcx1 x1 agnd cap_cmim w=2u l=2u ; sets the set pulse width
+xcx1 x1 agnd cap_cmim w=11u l=11u ; sets the set pulse width
 xpx2 x2 x1 avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnx2 x2 x1 agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpx3 x3 x2 avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -109,10 +110,33 @@ xns1 set clkd agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68
 xns2n set x3 agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * WIRE LOADS
+* Keep a few fF on every logic and stack node. Without them the bare junction nodes stall the
+* transient solver (timestep too small) when the latch flips on a long timestep.
 cwramp ramp agnd 20f ; estimate
 cwtrip trip agnd 10f ; estimate
 cwx x agnd 10f ; estimate
 cwz z agnd 10f ; estimate
 cwclkd clkd agnd 15f ; estimate
-
+cwt t agnd 3f ; estimate
+cwq q agnd 3f ; estimate
+cwqb qb agnd 3f ; estimate
+cwl1 l1 agnd 3f ; estimate
+cwl3 l3 agnd 3f ; estimate
+cwl4 l4 agnd 3f ; estimate
+cwd1 d1 agnd 3f ; estimate
+cwd3 d3 agnd 3f ; estimate
+cwrd rd agnd 3f ; estimate
+cwqo qo agnd 3f ; estimate
+cwx2 x2 agnd 3f ; estimate
+cwx3 x3 agnd 3f ; estimate
+cws1 s1 agnd 3f ; estimate
+cwxs xs agnd 3f ; estimate
+cwds ds agnd 3f ; estimate
+cwo2 o2 agnd 3f ; estimate
+cwc1 c1 agnd 3f ; estimate
+cwc2 c2 agnd 3f ; estimate
+cwmn mn agnd 3f ; estimate
+cwsa sa agnd 3f ; estimate
+cwsb sb agnd 3f ; estimate
+cwenb enb agnd 3f ; estimate
 .ends

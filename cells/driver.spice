@@ -1,0 +1,63 @@
+.subckt driver pvin pgnd en hs_on ls_on gp gn
+
+* GATE SENSING
+xsgnn gn_off gn pgnd pgnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; strong pull-down, trips near 1 V
+xsgnp gn_off gn pvin pvin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsgpn gp_on gp pgnd pgnd sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsgpp gp_on gp pvin pvin sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; strong pull-up, trips near pvin - 1 V
+xigpn gp_off gp_on pgnd pgnd sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xigpp gp_off gp_on pvin pvin sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+
+* PERMIT DELAY
+* Only the permit edge is slowed: gn_off and gp_off also enter the NAND directly, so a
+* rising switch gate blocks the other path at once.
+xrgn gn_off gn_ok pgnd rppd w=0.5u l=67u ; 3 to 8 ns non-overlap with the sense and taper delays
+xcgn gn_ok pgnd cap_cmim w=10u l=10u
+xrgp gp_off gp_ok pgnd rppd w=0.5u l=67u
+xcgp gp_ok pgnd cap_cmim w=10u l=10u
+
+* HIGH-SIDE PATH
+xhinna hs_a en hin_1 pgnd sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; blocked until gn has been low for the permit delay
+xhinnb hin_1 hs_on hin_2 pgnd sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xhinnc hin_2 gn_off hin_3 pgnd sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xhinnd hin_3 gn_ok pgnd pgnd sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xhinpa hs_a en pvin pvin sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xhinpb hs_a hs_on pvin pvin sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xhinpc hs_a gn_off pvin pvin sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xhinpd hs_a gn_ok pvin pvin sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xhs1n hs_b hs_a pgnd pgnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhs1p hs_b hs_a pvin pvin sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhs2n hs_c hs_b pgnd pgnd sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xhs2p hs_c hs_b pvin pvin sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xhppn gp_pu hs_c pgnd pgnd sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; slow fall, final PMOS turns on last
+xhppp gp_pu hs_c pvin pvin sg13_hv_pmos w=30u l=0.4u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u ; fast rise turns the final PMOS off first
+xhpnn gp_pd hs_c pgnd pgnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; fast fall turns the final NMOS off first
+xhpnp gp_pd hs_c pvin pvin sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; slow rise, final NMOS turns on last
+xhfp gp gp_pu pvin pvin sg13_hv_pmos w=240u l=0.4u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u ; 70 pC switch gate, 2 ns edge
+xhfn gp gp_pd pgnd pgnd sg13_hv_nmos w=120u l=0.45u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u
+
+* LOW-SIDE PATH
+xlinna ls_a en lin_1 pgnd sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; blocked until gp has been high for the permit delay
+xlinnb lin_1 ls_on lin_2 pgnd sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xlinnc lin_2 gp_off lin_3 pgnd sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xlinnd lin_3 gp_ok pgnd pgnd sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xlinpa ls_a en pvin pvin sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xlinpb ls_a ls_on pvin pvin sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xlinpc ls_a gp_off pvin pvin sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xlinpd ls_a gp_ok pvin pvin sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xls1n ls_b ls_a pgnd pgnd sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xls1p ls_b ls_a pvin pvin sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xlppn gn_pu ls_b pgnd pgnd sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xlppp gn_pu ls_b pvin pvin sg13_hv_pmos w=30u l=0.4u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+xlpnn gn_pd ls_b pgnd pgnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xlpnp gn_pd ls_b pvin pvin sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlfp gn gn_pu pvin pvin sg13_hv_pmos w=160u l=0.4u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u ; 36 pC switch gate, 2 ns edge
+xlfn gn gn_pd pgnd pgnd sg13_hv_nmos w=60u l=0.45u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+
+* WIRE LOADS
+cw1 gp_pu pgnd 20f ; estimate, before layout
+cw2 gp_pd pgnd 20f ; estimate
+cw3 gn_pu pgnd 20f ; estimate
+cw4 gn_pd pgnd 20f ; estimate
+
+.ends
