@@ -16,13 +16,13 @@ ren ensrc en 1k
 vsense out sense 0
 rload load 0 600
 
-.ic v(out)=1.2 v(xdut.ve)=0.9
+.ic v(out)=1.2 v(xdut.ve)=0.9 v(xdut.ramp)=0 v(xdut.xvco.q)=0 v(xdut.xlogic.hs)=0 v(xdut.xlogic.ls)=0
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.gp) v(sw) v(pvin) v(avin) i(vpvin) i(vavin) i(vload) i(lout)
-tran 1n 150u
+tran 1n 100u
 wrdata wave.txt v(out) v(xdut.gp) v(sw) v(pvin) v(avin) i(vpvin) i(vavin) i(vload) i(lout)
 .endc
 .end

@@ -18,27 +18,26 @@ ren ensrc en 1k
 rload load 0 {rl}
 
 * INJECTION
-vtone10k inj1 out sin(0 1.5m 10k 0 0 0)
-vtone20k inj2 inj1 sin(0 1.5m 20k 0 0 37)
-vtone30k inj3 inj2 sin(0 1.5m 30k 0 0 148)
-vtone40k inj4 inj3 sin(0 1.5m 40k 0 0 333)
-vtone60k inj5 inj4 sin(0 1.5m 60k 0 0 232)
-vtone80k inj6 inj5 sin(0 1.5m 80k 0 0 205)
-vtone100k inj7 inj6 sin(0 1.5m 100k 0 0 252)
-vtone150k sense inj7 sin(0 1.5m 150k 0 0 13)
+vtone20k inj1 out sin(0 1.5m 20k 0 0 0)
+vtone40k inj2 inj1 sin(0 1.5m 40k 0 0 37)
+vtone60k inj3 inj2 sin(0 1.5m 60k 0 0 148)
+vtone80k inj4 inj3 sin(0 1.5m 80k 0 0 333)
+vtone100k inj5 inj4 sin(0 1.5m 100k 0 0 232)
+vtone140k inj6 inj5 sin(0 1.5m 140k 0 0 205)
+vtone200k sense inj6 sin(0 1.5m 200k 0 0 252)
 
-.ic v(out)=1.2 v(xdut.ve)={ve_start}
+.ic v(out)=1.2 v(xdut.ve)={ve_start} v(xdut.ramp)=0 v(xdut.xvco.q)=0 v(xdut.xlogic.hs)=0 v(xdut.xlogic.ls)=0
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(sense)
-tran 1n 120u
+tran 1n 70u
 wrdata wave50.txt v(out) v(sense)
 alterparam rl=240
 alterparam ve_start=1.0
 reset
-tran 1n 120u
+tran 1n 70u
 wrdata wave5.txt v(out) v(sense)
 .endc
 .end

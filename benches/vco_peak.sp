@@ -46,7 +46,7 @@ cset set 0 20f
 crst rst 0 20f
 
 .control
-tran 2n 115.5u
+tran 1n 115.5u
 meas tran vin avg v(bat) from=0 to=1u
 let lw = 2.2u
 let qk = lw/2*(1/(vin-1.2)+1/1.2)

@@ -46,13 +46,13 @@ xpca g g sns sns sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.5
 xpcb o1 g sw sw sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xnca g nb ca agnd sg13_hv_nmos w=8u l=10u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; 8 uA each, low gm/I for matching
 xncb o1 nb cb agnd sg13_hv_nmos w=8u l=10u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xnsa ca run agnd agnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xnsb cb run agnd agnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xnsa ca en agnd agnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xnsb cb en agnd agnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * GAIN STAGE
 xps2 o2 o1 sw sw sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xns2 o2 nb c2 agnd sg13_hv_nmos w=4u l=10u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 4 uA, about twice the balanced pull-up
-xns2s c2 run agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xns2s c2 en agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnoff o2 runb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * OUTPUT
@@ -64,7 +64,8 @@ xnr1o rst ob agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u
 xnr2o rst runb agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * WIRE LOADS
-* Keep a few fF on every logic and stack node, for the same solver reason as in the vco.
+* Keep a few fF on every logic and stack node. Bare junction nodes stall the transient solver
+* (timestep too small) when a gate flips on a long timestep.
 cwg g agnd 10f ; estimate
 cwo1 o1 agnd 5f ; estimate
 cwspill spill agnd 10f ; estimate

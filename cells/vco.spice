@@ -47,6 +47,8 @@ xnfd fa fa agnd agnd sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 xnfo x fa agnd agnd sg13_hv_nmos w=10u l=2u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u ; steals up to 90 % of the clamp
 
 * RAMP CAPACITOR
+* The ramp rises from agnd to the trip level. The gate capacitor sits against avin, so a supply
+* step lands directly on the ramp.
 xcramp avin ramp avin avin sg13_hv_pmos w=168u l=10u ng=18 as=34.72p ad=31.92p ps=194.1u pd=174.8u ; 8.4 pF, inverted over 0 to 0.6 V
 xndis ramp clkd agnd agnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xnhold ramp enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,0 +1,27 @@
+# Design failures
+
+Each entry is a failure met while designing, with its symptom, its cause and the fix. Block-level entries come from the block benches and the scratch decks used while sizing, at the corner named.
+
+## bias
+
+- **Slow supply ramp started late.** The start-up time on a 100 us ramp read 20.4 us, and the bias only came up near 2.0 V. The kick node coupled to avin through drain junctions, sat near 0.67 x avin and kept the kick device off. A 0.5 pF cmim from the kick node to agnd holds it low until the loop runs.
+- **Negative start-up figure.** The slow-ramp figure read -0.56 us, because the bias was already within 10 % before the supply crossed the drop-out voltage taken as the start. The end of the interval is now the first sample after the start from which every output stays in band.
+
+## error_amp
+
+- **Low phase margin in unity gain.** The amplifier had 20 degrees at tt (GBW 3.4 MHz, 2.9 MHz at ss_cold). The second-stage NMOS was long (gm 29 uS) and ve carries about 0.8 pF, most of it the distributed capacitance of the 3.6 MOhm zero resistor. The second stage is now 16/1 um with a 1 pF Miller capacitor, for 72 to 77 degrees and 3.4 to 5.5 MHz. The cost is a -0.4 mV systematic offset.
+
+## pwm_logic
+
+- **Blanking spread.** The blanking time spread from 31 to 52 ns over the corners, from the RC corners and a balanced detector. The detector is now skewed so that its threshold falls at low avin and at ss, which cancels the RC spread (41.7 to 58.7 ns).
+
+## driver
+
+- **Non-overlap too short.** The sensing inverters alone gave 1.1 to 1.8 ns at tt. An RC delay now acts on the permit edge only.
+- **Non-overlap too long.** Weak sensing inverters driving that RC then gave 13 to 30 ns. Normal-strength sensing inverters, skewed by ratio, bring it to 3.0 to 7.8 ns.
+
+## zcd_comp
+
+- **Slow wake-up.** The comparator took about 70 ns to start, because the gated mirror node was charged only by the 2 uA bias sink. The diode and reference branch now stay on while en is high, and only the 8 uA branch and the second stage are gated by ls_on.
+- **False trip at 75 mA.** sw is still at pvin when ls_on rises, which kicked the common-gate source and gate nodes. The replica gate is now delayed, its source clamped to pgnd, and zc held low a few ns longer.
+- **Late trip.** zc came 25 mA late, because the first stage had too little gain and speed for an input that moves 0.14 mV/ns. The second stage now copies the reference device, the branch carries 8 uA and the anticipation offset is larger (about 23 mA).
