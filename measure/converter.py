@@ -19,7 +19,8 @@ def steady(columns, start):
     edges = figures.cycles(figures.crossings(time, gate - supply / 2, 0.0, rising=False), start)
     first, last = edges[0], edges[-1]
     power_in = supply * columns["i(vpvin)"] + columns["v(avin)"] * columns["i(vavin)"]
-    power_out = columns["v(out)"] * columns["i(vload)"]
+    # The inductor current, not the load's, so that charge drawn from the output capacitor is not counted as output
+    power_out = columns["v(out)"] * columns["i(lout)"]
     hertz = figures.frequency(edges)
     diode = figures.time_outside(time, columns["v(sw)"], -0.3, float(supply.max()) + 0.3, first, last)
     return {

@@ -76,6 +76,13 @@ def test_diode_time(steady):
     assert steady["diode_ns"] == pytest.approx(5.0, abs=1.1)
 
 
+def test_output_power_comes_from_the_inductor(tmp_path):
+    path = synthetic.converter(tmp_path / "wave.txt")
+    columns = read(path, converter.COLUMNS, 20e-6)
+    columns["i(vload)"] = 2 * columns["i(vload)"]
+    assert converter.steady(columns, 5e-6)["efficiency_pct"] == pytest.approx(85.0, abs=0.1)
+
+
 def test_reversed_supply_current_fails(tmp_path):
     path = synthetic.converter(tmp_path / "wave.txt")
     columns = read(path, converter.COLUMNS, 20e-6)

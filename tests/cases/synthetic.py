@@ -33,11 +33,11 @@ def converter(path, stop=20e-6, period=1e-6, ripple=0.010, efficiency=0.85, quie
     phase = (time % period) / period
     out = 1.2 + ripple * (phase - 0.5)
     load = np.full_like(time, 0.030)
-    power_out = out * load
     pvin = np.full_like(time, SUPPLY)
     avin = np.full_like(time, SUPPLY)
+    inductor = np.where(phase < 0.3, 0.12 * phase / 0.3, np.maximum(0.0, 0.12 * (1 - (phase - 0.3) / 0.2)))
+    power_out = out * inductor
     drawn = power_out / efficiency - avin * quiescent
-    inductor = np.where(phase < 0.3, 0.1 * phase / 0.3, np.maximum(0.0, 0.1 * (1 - (phase - 0.3) / 0.2)))
     sw = np.where(phase < 0.3, 1.2, 0.0)
     sw = np.where((phase >= 0.5) & (phase < 0.5 + diode / period), -0.7, sw)
     return write(path, {
