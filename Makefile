@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_OUT := build/sim
 
-.PHONY: sim test pytest signoff clean
+.PHONY: sim test pytest signoff long clean
 
 sim:
 	$(SIGNOFF) sim signoff/appvane.toml load_30ma --corner tt --out $(SIM_OUT)
@@ -18,6 +18,14 @@ pytest:
 
 signoff:
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# Converter runs too long for CI, at every corner
+LONG_BENCHES := loop_gain startup_en ccm_100ma
+LONG_CORNERS := tt ss_cold ss_hot ff_hot
+
+long:
+	@for bench in $(LONG_BENCHES); do for corner in $(LONG_CORNERS); do \
+		$(SIGNOFF) sim benches/long.toml $$bench --corner $$corner --out build/long_$${bench}_$${corner}; done; done
 
 clean:
 	rm -rf build
