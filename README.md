@@ -34,7 +34,44 @@ The top level `cells/buck.spice` only wires the eight leaf cells (bias, error_am
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no block is drawn yet), from the full sign-off run of `signoff/appvane.toml` made before the last commit (`signoff run`, converter benches at tt, ss_hot and ff_hot; that run was stopped before ss_cold finished, and the current CI log holds the complete one). Block figures marked *block* come from the block benches run while the blocks were designed (`signoff sim` at each corner). Rows not met are in `signoff/pending` with their figures.
+
+| Row | Limit | tt | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|
+| regulates_typical, vout at 30 mA (V) | 1.164 to 1.236 | 1.2119 | | | met |
+| regulates, vout at 30 mA (V) | 1.164 to 1.236 | 1.2119 | 1.2102 | 1.2131 | ss_cold open |
+| efficiency_30ma (%) | 82 min | 93.5 | 91.9 | 93.0 | ss_cold open |
+| efficiency_30ma_typical, stretch (%) | 90 min | 93.5 | | | met at tt |
+| vout_50ma (V) | 1.164 to 1.236 | 1.2006 | 1.1886 | 1.2141 | ss_cold open |
+| ripple_50ma (mV) | 10 max | 6.4 | 10.2 | 19.4 | not met |
+| fsw_50ma (MHz) | 1.7 to 2.3 | 1.94 | 1.79 | 0.67 | not met at ff_hot |
+| vout_2ma, ripple_2ma, fsw_2ma, iq_controller, period_spread_2ma | | no figure | no figure | no figure | fewer than three cycles in the window |
+| step_undershoot, step_recovery | | no figure | no figure | no figure | two cycles before the step |
+| loop_phase_margin, 50 and 5 mA | 45 deg min | | | | bench outside CI, not run to its end |
+| sense_ratio_spread, 30 samples (%) | -5 to 5 | -3.6 to 2.9 (3 sigma) | | | met |
+| ea_offset_spread, 30 samples (mV) | -10 to 10 | -4.3 to 3.6 (3 sigma, *block*) | | | met |
+| bias_startup (us) | 20 max | 0.37 / 0.02 / 0.60 (*block*) | 0.46 / 0.02 / 0.66 | 0.22 / 0.02 / 0.49 | met |
+| shutdown_current at 85 C, stretch (uA) | 1 max | 0.061 | | | met at tt |
+| vco_clamp, block (MHz) | 1.7 to 2.3 | 1.987 | 1.816 | 2.109 | met (*block*, 1.875 at ss_cold) |
+| peak_floor, block (mA) | 70 to 95 | 81.5 | 80.1 | 81.3 | met before the comparator change |
+| handover_gain_ratio, block | 0.5 to 2 | 5.25 | 4.75 | 3.99 | not met |
+| pwm_logic_sequences, failures | 0 | 0 | 0 | 0 | met (*block*, 0 at ss_cold too) |
+| pwm_blanking (ns) | 40 to 60 | 50.8 | 58.7 | 47.3 | met (*block*) |
+
+The SFM-to-PWM handover shows in the switching frequency: 0.57 MHz at 30 mA and 1.94 MHz at 50 mA at tt, where the VCO is clamped. The 2 mA figure in kHz is not yet measured, because the late peak trip makes each pulse carry about 48 nC, so the converter switches near 40 kHz and too few cycles fall in the window.
+
+| Bench | Converter time | CPU time at tt | Note |
+|---|---|---|---|
+| load_2ma | 100 us | 373 s | 1354 s at ss_cold |
+| load_30ma | 30 us | 383 s | |
+| load_50ma | 30 us | 688 s | |
+| load_step | 40 us | 545 s | |
+| loop_gain | 2 x 70 us | not finished | outside CI (make long) |
+| startup_en | 150 us | not finished | |
+
+![load_30ma at tt](doc/load_30ma_tt.png)
+
+The plot (from the tt run of load_30ma above, schematic) shows the main open issue. The peak comparator does not settle within the 50 ns of blanking, so the inductor peaks near 180 mA instead of the planned 100 mA near the clamp, and the converter switches at 0.57 MHz at 30 mA. The DCM ringing of sw after the zero-current trip is not damped.
 
 ## Using it
 
