@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import figures
-from .waveform import MeasureError, read, seconds
+from .waveform import read, report, seconds
 
 COLUMNS = ["v(out)", "i(lout)"]
 TARGET, BAND = 1.2, 0.036
@@ -28,14 +28,7 @@ def main(argv=None):
     parser.add_argument("--enable", required=True, help="time at which en rises")
     parser.add_argument("--file", default=str(Path(os.environ.get("SIGNOFF_DIR", ".")) / "wave.txt"))
     args = parser.parse_args(argv)
-    try:
-        found = startup_figures(read(args.file, COLUMNS, seconds(args.tstop)), seconds(args.enable))
-    except MeasureError as error:
-        print(f"measure failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(lambda: startup_figures(read(args.file, COLUMNS, seconds(args.tstop)), seconds(args.enable)))
 
 
 if __name__ == "__main__":

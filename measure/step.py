@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import figures
-from .waveform import MeasureError, read, seconds
+from .waveform import MeasureError, read, report, seconds
 
 COLUMNS = ["v(out)", "v(xdut.gp)", "v(pvin)"]
 
@@ -38,14 +38,7 @@ def main(argv=None):
     parser.add_argument("--step", required=True, help="time at which the load starts to rise")
     parser.add_argument("--file", default=str(Path(os.environ.get("SIGNOFF_DIR", ".")) / "wave.txt"))
     args = parser.parse_args(argv)
-    try:
-        found = step_figures(read(args.file, COLUMNS, seconds(args.tstop)), seconds(args.step), seconds(args.settle))
-    except MeasureError as error:
-        print(f"measure failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(lambda: step_figures(read(args.file, COLUMNS, seconds(args.tstop)), seconds(args.step), seconds(args.settle)))
 
 
 if __name__ == "__main__":

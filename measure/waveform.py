@@ -1,6 +1,7 @@
 """Reading ngspice wrdata files."""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -49,6 +50,18 @@ def read(path, names, tstop):
     columns = {"time": time}
     columns |= {name: data[:, header.index(name)] for name in wanted}
     return columns
+
+
+def report(compute):
+    """Print the figures that compute returns as name = value lines; exit status 1, and no figure, when it fails."""
+    try:
+        found = compute()
+    except MeasureError as error:
+        print(f"measure failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def seconds(text):
