@@ -50,13 +50,13 @@ All figures come from the schematic (no block is drawn yet), from the full sign-
 | loop_phase_margin, 50 and 5 mA | 45 deg min | | | | bench outside CI, not run to its end |
 | sense_ratio_spread, 30 samples (%) | -5 to 5 | -3.6 to 2.9 (3 sigma) | | | met |
 | ea_offset_spread, 30 samples (mV) | -10 to 10 | -4.3 to 3.6 (3 sigma, *block*) | | | met |
-| bias_startup (us) | 20 max | 0.37 / 0.02 / 0.60 (*block*) | 0.46 / 0.02 / 0.66 | 0.22 / 0.02 / 0.49 | met |
+| bias_startup, fast ramp / slow ramp / en (us) | 20 max | 0.39 / 0.02 / 0.63 | 0.48 / 0.02 / 0.68 | 0.25 / 0.02 / 0.52 | met (0.50 / 0.02 / 0.68 at ss_cold) |
 | shutdown_current at 85 C, stretch (uA) | 1 max | 0.061 | | | met at tt |
 | vco_clamp, block (MHz) | 1.7 to 2.3 | 1.987 | 1.816 | 2.109 | met (*block*, 1.875 at ss_cold) |
 | peak_floor, block (mA) | 70 to 95 | 81.5 | 80.1 | 81.3 | met before the comparator change |
 | handover_gain_ratio, block | 0.5 to 2 | 5.25 | 4.75 | 3.99 | not met |
-| pwm_logic_sequences, failures | 0 | 0 | 0 | 0 | met (*block*, 0 at ss_cold too) |
-| pwm_blanking (ns) | 40 to 60 | 50.8 | 58.7 | 47.3 | met (*block*) |
+| pwm_logic_sequences, failures | 0 | 0 | 0 | 0 | met (0 at ss_cold too) |
+| pwm_blanking (ns) | 40 to 60 | 54.6 | 64.7 | 51.0 | not met at ss_hot (with the 10 fF node shunt of the sign-off runs) |
 
 The SFM-to-PWM handover shows in the switching frequency: 0.57 MHz at 30 mA and 1.94 MHz at 50 mA at tt, where the VCO is clamped. The 2 mA figure in kHz is not yet measured, because the late peak trip makes each pulse carry about 48 nC, so the converter switches near 40 kHz and too few cycles fall in the window.
 
