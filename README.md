@@ -48,8 +48,8 @@ All figures come from the schematic (no block is drawn yet), from the full sign-
 | vout_2ma, ripple_2ma, fsw_2ma, iq_controller, period_spread_2ma | | no figure | no figure | no figure | fewer than three cycles in the window |
 | step_undershoot, step_recovery | | no figure | no figure | no figure | two cycles before the step |
 | loop_phase_margin, 50 and 5 mA | 45 deg min | | | | bench outside CI, not run to its end |
-| sense_ratio_spread, 30 samples (%) | -5 to 5 | -3.6 to 2.9 (3 sigma) | | | met |
-| ea_offset_spread, 30 samples (mV) | -10 to 10 | -4.3 to 3.6 (3 sigma, *block*) | | | met |
+| sense_ratio_spread, 30 samples (%) | -5 to 5 | -3.5 to 2.8 (3 sigma) | | | met |
+| ea_offset_spread, 30 samples (mV) | -10 to 10 | -4.3 to 3.5 (3 sigma) | | | met |
 | bias_startup, fast ramp / slow ramp / en (us) | 20 max | 0.39 / 0.02 / 0.63 | 0.48 / 0.02 / 0.68 | 0.25 / 0.02 / 0.52 | met (0.50 / 0.02 / 0.68 at ss_cold) |
 | shutdown_current at 85 C, stretch (uA) | 1 max | 0.061 | | | met at tt |
 | vco_clamp, block (MHz) | 1.7 to 2.3 | 1.987 | 1.816 | 2.109 | met (*block*, 1.875 at ss_cold) |

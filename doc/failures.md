@@ -27,6 +27,7 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 
 - **No operating point.** The transient operating point of the whole converter failed (gmin and source stepping, then the transient fallback), because the VCO is a relaxation oscillator with no clean DC state and the PWM latches have two. The decks now set the state at the start of a DCM period with .ic (ramp at 0 V, the VCO latch and both PWM latches reset, besides vout and VE), and signoff runs ngspice with itl1=500 and itl2=500.
 - **Timestep too small at the zero-current trip.** Transients stopped at random at the moment the zero-current comparator switched, with ngspice reporting trouble at the input node. A 1 fF shunt capacitance on every node (cshunt), and then a gmin of 1e-11 S, got some runs through but stopped others at other places. A 10 fF shunt on every node, taken as the wire-load estimate of every net, got load_50ma at tt through the event where it had stopped before. Runs that still stop are listed as pending.
+- **Blanking too long at ss_hot.** With the 10 fF shunt on every node, the blanking delay of pwm_logic reads 64.7 ns at ss_hot against the 40 to 60 ns window (58.7 ns in the block bench without it). This is open.
 - **Efficiency above 100 %.** At 30 mA the first figure was 102 %, because the output power was taken from the load current, and the output capacitor was discharging during the window. The output power is now the output voltage times the inductor current.
 
 ## pwm_logic
