@@ -21,7 +21,7 @@ The plan was reviewed by reading and hand calculation before any circuit existed
      - The slope ramp from the VCO pulls the threshold below the floor near the clamp, and the gain below the clamp collapses.
      - Serious
      - The threshold is 10 x (floor + max(0, spill - slope)), built as a current rectifier, so it never falls below the floor.
-     - vco_peak (floor_ma, slope_a_per_us) at every corner. Floor 80 to 82 mA and slope 0.16 to 0.19 A/us in the block bench.
+     - vco_peak (floor_ma, slope_a_per_us) at every corner. Floor 80 to 82 mA in the block bench at every corner, slope 0.16 to 0.19 A/us.
    * - R3
      - The floor and the clamp onset come from references that do not track, which opens a dead band or doubles the gain at the handover.
      - Serious
@@ -31,7 +31,7 @@ The plan was reviewed by reading and hand calculation before any circuit existed
      - An rppd and cap_cmim clamp spans 0.83 to 1.23 of nominal, more than the 15 % window.
      - Serious
      - The ramp capacitor is a PMOS gate in inversion, its current and trip level set by one bias current through rppd, so the clamp follows R x Cox.
-     - vco_peak (fclamp_mhz) at every corner, the crossings in the attempt record, and load_50ma (fsw_mhz). Block clamp 1.82 to 2.11 MHz at the corners and 1.74 to 2.27 MHz at the crossings (attempt 1). In the converter 1.94 MHz at tt, 1.79 at ss_hot and 0.67 at ff_hot, where the late peak trip keeps the VCO below its clamp. Open.
+     - vco_peak (fclamp_mhz) at every corner, the crossings in the attempt record, and load_50ma (fsw_mhz). Block clamp 1.77 to 2.06 MHz at the corners in the sign-off run and 1.74 to 2.27 MHz at the crossings (attempt 1). In the converter 1.94 MHz at tt, 1.79 at ss_hot and 0.67 at ff_hot, where the late peak trip keeps the VCO below its clamp. Open.
    * - R5
      - One clock pulse both sets and clears a reset-dominant latch, and a gate race decides each cycle.
      - Serious
@@ -81,7 +81,7 @@ The plan was reviewed by reading and hand calculation before any circuit existed
      - CCM is never run on transistors, and the planned 0.1 A/us slope has almost no margin at 100 mA, 2.2 V and ss_hot.
      - Serious
      - Slope compensation raised to about 0.19 A/us at tt (0.16 at ss_hot).
-     - ccm_100ma at 2.2 V (ccm_vout, ccm_peak_spread) at every corner. The slope is not yet a model parameter, because the model is not built. ccm_100ma at tt in CI, other corners by make long. Not yet finished in this session.
+     - ccm_100ma at 2.2 V (ccm_vout, ccm_peak_spread) at every corner. The slope is not yet a model parameter, because the model is not built. ccm_100ma at tt and 2.2 V: 1.190 V and 1.4 % peak spread (met). Other corners by make long, not run.
    * - S3
      - Pulse bunching in SFM meets every locked row at 2 mA.
      - Serious

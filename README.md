@@ -45,16 +45,19 @@ All figures come from the schematic (no block is drawn yet), from the full sign-
 | vout_50ma (V) | 1.164 to 1.236 | 1.2006 | 1.1886 | 1.2141 | ss_cold open |
 | ripple_50ma (mV) | 10 max | 6.4 | 10.2 | 19.4 | not met |
 | fsw_50ma (MHz) | 1.7 to 2.3 | 1.94 | 1.79 | 0.67 | not met at ff_hot |
-| vout_2ma, ripple_2ma, fsw_2ma, iq_controller, period_spread_2ma | | no figure | no figure | no figure | fewer than three cycles in the window |
+| vout_2ma, ripple_2ma, fsw_2ma, iq_controller, period_spread_2ma | | no figure | no figure | no figure | fewer than three cycles in the window; ss_cold gives 1.2044 V, 16.4 mV, 37.4 kHz, 3.2 % |
 | step_undershoot, step_recovery | | no figure | no figure | no figure | two cycles before the step |
 | loop_phase_margin, 50 and 5 mA | 45 deg min | | | | bench outside CI, not run to its end |
 | sense_ratio_spread, 30 samples (%) | -5 to 5 | -3.5 to 2.8 (3 sigma) | | | met |
 | ea_offset_spread, 30 samples (mV) | -10 to 10 | -4.3 to 3.5 (3 sigma) | | | met |
 | bias_startup, fast ramp / slow ramp / en (us) | 20 max | 0.39 / 0.02 / 0.63 | 0.48 / 0.02 / 0.68 | 0.25 / 0.02 / 0.52 | met (0.50 / 0.02 / 0.68 at ss_cold) |
 | shutdown_current at 85 C, stretch (uA) | 1 max | 0.061 | | | met at tt |
-| vco_clamp, block (MHz) | 1.7 to 2.3 | 1.987 | 1.816 | 2.109 | met (*block*, 1.875 at ss_cold) |
-| peak_floor, block (mA) | 70 to 95 | 81.5 | 80.1 | 81.3 | met before the comparator change |
-| handover_gain_ratio, block | 0.5 to 2 | 5.25 | 4.75 | 3.99 | not met |
+| vco_clamp, block bench (MHz) | 1.7 to 2.3 | 1.940 | 1.765 | 2.062 | met (1.827 at ss_cold) |
+| peak_floor, block bench (mA) | 70 to 95 | 82.0 | 80.1 | 81.3 | met (80.2 at ss_cold) |
+| handover_gain_ratio, block bench | 0.5 to 2 | 4.93 | 4.67 | 3.47 | not met (4.96 at ss_cold) |
+| ccm_vout at 100 mA and 2.2 V (V) | 1.164 to 1.236 | 1.1902 | | | met at tt (other corners by make long) |
+| ccm_peak_spread at 100 mA and 2.2 V (%) | 5 max | 1.4 | | | met at tt |
+| startup_regulation, startup_peak_current | 140 us, 300 mA | stopped at 42.6 us | | | open |
 | pwm_logic_sequences, failures | 0 | 0 | 0 | 0 | met (0 at ss_cold too) |
 | pwm_blanking (ns) | 40 to 60 | 54.6 | 64.7 | 51.0 | not met at ss_hot (with the 10 fF node shunt of the sign-off runs) |
 
