@@ -34,17 +34,17 @@ The top level `cells/buck.spice` only wires the eight leaf cells (bias, error_am
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet), from the full sign-off run of `signoff/appvane.toml` made before the last commit (`signoff run`, converter benches at tt, ss_hot and ff_hot; that run was stopped before ss_cold finished, and the current CI log holds the complete one). Block figures marked *block* come from the block benches run while the blocks were designed (`signoff sim` at each corner). Rows not met are in `signoff/pending` with their figures.
+All figures come from the schematic (no block is drawn yet), from the full sign-off run of `signoff/appvane.toml` (`signoff run` in `.ci/run`, on a clean clone at the end of the session). Block figures marked *block* come from the block benches run while the blocks were designed (`signoff sim` at each corner). Rows not met are in `signoff/pending` with their figures.
 
 | Row | Limit | tt | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|
 | regulates_typical, vout at 30 mA (V) | 1.164 to 1.236 | 1.2119 | | | met |
-| regulates, vout at 30 mA (V) | 1.164 to 1.236 | 1.2119 | 1.2102 | 1.2131 | ss_cold open |
-| efficiency_30ma (%) | 82 min | 93.5 | 91.9 | 93.0 | ss_cold open |
+| regulates, vout at 30 mA (V) | 1.164 to 1.236 | 1.2119 | 1.2102 | 1.2131 | met (1.2021 at ss_cold) |
+| efficiency_30ma (%) | 82 min | 93.5 | 91.9 | 93.0 | met (92.1 at ss_cold) |
 | efficiency_30ma_typical, stretch (%) | 90 min | 93.5 | | | met at tt |
-| vout_50ma (V) | 1.164 to 1.236 | 1.2006 | 1.1886 | 1.2141 | ss_cold open |
-| ripple_50ma (mV) | 10 max | 6.4 | 10.2 | 19.4 | not met |
-| fsw_50ma (MHz) | 1.7 to 2.3 | 1.94 | 1.79 | 0.67 | not met at ff_hot |
+| vout_50ma (V) | 1.164 to 1.236 | 1.2006 | 1.1886 | 1.2141 | met (1.1955 at ss_cold) |
+| ripple_50ma (mV) | 10 max | 6.4 | 10.2 | 19.4 | not met (7.2 at ss_cold) |
+| fsw_50ma (MHz) | 1.7 to 2.3 | 1.94 | 1.79 | 0.67 | not met at ff_hot (1.80 at ss_cold) |
 | vout_2ma, ripple_2ma, fsw_2ma, iq_controller, period_spread_2ma | | no figure | no figure | no figure | fewer than three cycles in the window; ss_cold gives 1.2044 V, 16.4 mV, 37.4 kHz, 3.2 % |
 | step_undershoot, step_recovery | | no figure | no figure | no figure | two cycles before the step |
 | loop_phase_margin, 50 and 5 mA | 45 deg min | | | | bench outside CI, not run to its end |
@@ -65,7 +65,7 @@ The SFM-to-PWM handover shows in the switching frequency: 0.57 MHz at 30 mA and 
 
 | Bench | Converter time | CPU time at tt | Note |
 |---|---|---|---|
-| load_2ma | 100 us | 373 s | 1354 s at ss_cold |
+| load_2ma | 100 us | 373 s | about 1350 s at ss_cold |
 | load_30ma | 30 us | 383 s | |
 | load_50ma | 30 us | 688 s | |
 | load_step | 40 us | 545 s | |
