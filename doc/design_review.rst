@@ -31,7 +31,7 @@ The plan was reviewed by reading and hand calculation before any circuit existed
      - An rppd and cap_cmim clamp spans 0.83 to 1.23 of nominal, more than the 15 % window.
      - Serious
      - The ramp capacitor is a PMOS gate in inversion, its current and trip level set by one bias current through rppd, so the clamp follows R x Cox.
-     - vco_peak (fclamp_mhz) at every corner, the crossings in the attempt record, and load_50ma (fsw_mhz). Block clamp 1.77 to 2.06 MHz at the corners in the sign-off run and 1.74 to 2.27 MHz at the crossings (attempt 1). In the converter 1.94 MHz at tt, 1.79 at ss_hot and 0.67 at ff_hot, where the late peak trip keeps the VCO below its clamp. Open.
+     - vco_peak (fclamp_mhz) at every corner, the crossings in the attempt record, and load_50ma (fsw_mhz). Block clamp 1.77 to 2.06 MHz at the corners in the sign-off run and 1.74 to 2.27 MHz at the crossings (attempt 1). In the converter 1.94 MHz at tt, 1.80 at ss_cold, 1.79 at ss_hot and 0.67 at ff_hot, where the late peak trip keeps the VCO below its clamp. Open.
    * - R5
      - One clock pulse both sets and clears a reset-dominant latch, and a gate race decides each cycle.
      - Serious
@@ -56,7 +56,7 @@ The plan was reviewed by reading and hand calculation before any circuit existed
      - The gate-charge and body-diode lines of the loss budget were too low.
      - Minor
      - Switches of 12 mm (PMOS) and 6 mm (NMOS), about 106 pC of gate charge at 3 V, drivers sized for it, non-overlap of 3 to 8 ns.
-     - load_30ma (efficiency_pct, diode_ns). Efficiency 93.5 % at tt, 91.9 % at ss_hot and 93.0 % at ff_hot.
+     - load_30ma (efficiency_pct, diode_ns). Efficiency 93.5 % at tt, 92.1 % at ss_cold, 91.9 % at ss_hot and 93.0 % at ff_hot.
    * - R10
      - A 3.4 to 5.5 MOhm zero resistor loses up to 26 degrees to its own capacitance.
      - Minor
