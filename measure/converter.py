@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import figures
-from .waveform import MeasureError, read, seconds
+from .waveform import MeasureError, read, report, seconds
 
 COLUMNS = ["v(out)", "v(xdut.gp)", "v(sw)", "v(pvin)", "v(avin)", "i(vpvin)", "i(vavin)", "i(vload)", "i(lout)"]
 
@@ -45,17 +45,15 @@ def main(argv=None):
     parser.add_argument("--figures", required=True, help="names to print, with commas")
     parser.add_argument("--file", default=str(Path(os.environ.get("SIGNOFF_DIR", ".")) / "wave.txt"))
     args = parser.parse_args(argv)
-    try:
+
+    def chosen():
         found = steady(read(args.file, COLUMNS, seconds(args.tstop)), seconds(args.start))
         names = args.figures.split(",")
         if unknown := [name for name in names if name not in found]:
             raise MeasureError(f"no figure named {', '.join(unknown)}")
-    except MeasureError as error:
-        print(f"measure failed: {error}", file=sys.stderr)
-        return 1
-    for name in names:
-        print(f"{name} = {found[name]:.6g}")
-    return 0
+        return {name: found[name] for name in names}
+
+    return report(chosen)
 
 
 if __name__ == "__main__":
