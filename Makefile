@@ -3,18 +3,23 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_OUT := build/sim
 
-.PHONY: sim test pytest signoff long clean
+.PHONY: sim test pytest layout signoff long clean
 
 sim:
 	$(SIGNOFF) sim signoff/appvane.toml load_30ma --corner tt --out $(SIM_OUT)
 	$(PYTHON) -m measure.plot $(SIM_OUT)/spec/load_30ma doc/load_30ma_tt.png
 
-test: pytest signoff
+test: pytest layout signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# Power-stage core: GDS from the kit's PCells, then the merged extraction that the converter simulates
+layout:
+	klayout -zz -r layout/power_core.py
+	klayout -zz -r layout/extract.py
 
 signoff:
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status

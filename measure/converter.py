@@ -5,20 +5,50 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import figures
 from .waveform import MeasureError, read, report, seconds
 
-COLUMNS = ["v(out)", "v(xdut.gp)", "v(sw)", "v(pvin)", "v(avin)", "i(vpvin)", "i(vavin)", "i(vload)", "i(lout)"]
+COLUMNS = ["v(out)", "v(xdut.gp)", "v(xdut.gn)", "v(sw)", "v(pvin)", "v(pgnd)", "v(bat)",
+           "i(vpvin)", "i(vavin)", "i(vagnd)", "i(lout)",
+           "v(xdut.xpeak.pg)", "v(xdut.xzero.rg)", "v(xdut.xdriver.dg)"]
+
+
+def quiescent(columns, first, last):
+    """Controller current: the larger of what avin supplies and what returns through agnd.
+
+    The agnd return also holds what the peak comparator draws from pvin through the sense FET
+    and from sw, less the zero-current comparator's reference, which returns through pgnd.
+    """
+    time = columns["time"]
+    drawn = figures.mean_between(time, columns["i(vavin)"], first, last)
+    returned = figures.mean_between(time, columns["i(vagnd)"], first, last)
+    return max(drawn, returned)
+
+
+def gate_stress(columns, first, last):
+    """Largest gate-source or gate-drain voltage within [first, last], of either switch and of the devices on sw.
+
+    The devices on sw are the peak comparator's input pass devices (gate pg), the zero-current
+    replica (gate rg) and the damping switch (gate dg).
+    """
+    time = columns["time"]
+    window = (time >= first) & (time <= last)
+    gp, gn, sw = columns["v(xdut.gp)"], columns["v(xdut.gn)"], columns["v(sw)"]
+    pairs = [(gp, columns["v(pvin)"]), (gp, sw), (gn, columns["v(pgnd)"]), (gn, sw)]
+    pairs += [(columns[name], sw) for name in ("v(xdut.xpeak.pg)", "v(xdut.xzero.rg)", "v(xdut.xdriver.dg)")]
+    return max(float(np.max(np.abs(gate - other)[window])) for gate, other in pairs)
 
 
 def steady(columns, start):
     """Every figure that the converter benches print, over the whole cycles after start."""
     time = columns["time"]
     gate = columns["v(xdut.gp)"]
-    supply = columns["v(pvin)"]
+    supply = columns["v(bat)"]
     edges = figures.cycles(figures.crossings(time, gate - supply / 2, 0.0, rising=False), start)
     first, last = edges[0], edges[-1]
-    power_in = supply * columns["i(vpvin)"] + columns["v(avin)"] * columns["i(vavin)"]
+    power_in = supply * (columns["i(vpvin)"] + columns["i(vavin)"])
     # The inductor current, not the load's, so that charge drawn from the output capacitor is not counted as output
     power_out = columns["v(out)"] * columns["i(lout)"]
     hertz = figures.frequency(edges)
@@ -30,11 +60,13 @@ def steady(columns, start):
         "fsw_mhz": 1e-6 * hertz,
         "period_spread_pct": figures.period_spread_pct(edges),
         "efficiency_pct": 100 * figures.efficiency(time, power_in, power_out, first, last),
-        "iq_ua": 1e6 * figures.mean_between(time, columns["i(vavin)"], first, last),
+        "iq_ua": 1e6 * quiescent(columns, first, last),
         "diode_ns": 1e9 * diode / (len(edges) - 1),
         "peak_spread_pct": figures.spread_pct(figures.cycle_peaks(time, columns["i(lout)"], edges)),
         "peak_ma": 1e3 * float(columns["i(lout)"][(time >= first) & (time <= last)].max()),
         "cycles": len(edges) - 1,
+        "drift_mv": 1e3 * figures.drift(time, columns["v(out)"], edges),
+        "gate_max_v": gate_stress(columns, first, last),
     }
 
 

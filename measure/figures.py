@@ -42,6 +42,16 @@ def period_spread_pct(edges):
     return spread_pct(np.diff(edges))
 
 
+def drift(time, signal, edges):
+    """Average of signal over the last third of the cycles less that over the first third."""
+    third = (len(edges) - 1) // 3
+    if third < 1:
+        raise MeasureError(f"{len(edges) - 1} cycles, too few to split into thirds")
+    early = mean_between(time, signal, edges[0], edges[third])
+    late = mean_between(time, signal, edges[-1 - third], edges[-1])
+    return late - early
+
+
 def ripple(time, signal, start, stop):
     window = (time >= start) & (time <= stop)
     return np.ptp(signal[window])

@@ -72,15 +72,47 @@ def test_efficiency_and_quiescent_current(steady):
     assert steady["iq_ua"] == pytest.approx(50.0, rel=1e-3)
 
 
+@pytest.mark.parametrize("drawn, returned", [(40e-6, 70e-6), (70e-6, 40e-6)])
+def test_quiescent_current_takes_the_larger_of_avin_and_agnd(tmp_path, drawn, returned):
+    path = synthetic.converter(tmp_path / "wave.txt", quiescent=drawn, returned=returned)
+    found = converter.steady(read(path, converter.COLUMNS, 20e-6), 5e-6)
+    assert found["iq_ua"] == pytest.approx(70.0, rel=1e-3)
+
+
+def test_gate_stress_is_the_gate_to_drain_swing_below_ground(steady):
+    # gp sits at the 3 V supply while the body diode pulls sw to -0.7 V
+    assert steady["gate_max_v"] == pytest.approx(3.7, abs=1e-6)
+
+
+def test_gate_stress_sees_a_spike_on_sw(tmp_path):
+    path = synthetic.converter(tmp_path / "wave.txt")
+    columns = read(path, converter.COLUMNS, 20e-6)
+    spike = np.argmin(np.abs(columns["time"] - 10.9e-6))
+    columns["v(sw)"][spike] = 4.5
+    assert converter.steady(columns, 5e-6)["gate_max_v"] == pytest.approx(4.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("slope", [1e3, -1e3])
+def test_drift_keeps_its_sign(tmp_path, slope):
+    path = synthetic.converter(tmp_path / "wave.txt", drift=slope)
+    found = converter.steady(read(path, converter.COLUMNS, 20e-6), 5e-6)
+    # 15 cycles in the window, so the thirds are 5 cycles apart: 10 us at 1 mV/us
+    assert found["drift_mv"] == pytest.approx(slope * 10e-6 * 1e3, rel=0.02)
+
+
+def test_steady_window_has_no_drift(steady):
+    assert abs(steady["drift_mv"]) < 1e-3
+
+
 def test_diode_time(steady):
     assert steady["diode_ns"] == pytest.approx(5.0, abs=1.1)
 
 
-def test_output_power_comes_from_the_inductor(tmp_path):
+def test_doubled_inductor_current_doubles_the_efficiency(tmp_path):
     path = synthetic.converter(tmp_path / "wave.txt")
     columns = read(path, converter.COLUMNS, 20e-6)
-    columns["i(vload)"] = 2 * columns["i(vload)"]
-    assert converter.steady(columns, 5e-6)["efficiency_pct"] == pytest.approx(85.0, abs=0.1)
+    columns["i(lout)"] = 2 * columns["i(lout)"]
+    assert converter.steady(columns, 5e-6)["efficiency_pct"] == pytest.approx(170.0, abs=0.2)
 
 
 def test_reversed_supply_current_fails(tmp_path):

@@ -22,28 +22,35 @@ def gate(time, falls, width):
     return np.where(low, 0.0, SUPPLY)
 
 
+def quiet_gates(time, pass_gate):
+    """Gates of the devices on sw: the pass gate follows gp, the replica and damping gates stay low."""
+    zero = np.zeros_like(time)
+    return {"v(xdut.xpeak.pg)": pass_gate, "v(xdut.xzero.rg)": zero, "v(xdut.xdriver.dg)": zero}
+
+
 def dense(stop, step=1e-9):
     return np.arange(0, stop + step / 2, step)
 
 
-def converter(path, stop=20e-6, period=1e-6, ripple=0.010, efficiency=0.85, quiescent=50e-6, diode=5e-9):
-    """Steady DCM waveform: known frequency, ripple, average, efficiency, quiescent current and diode time."""
+def converter(path, stop=20e-6, period=1e-6, ripple=0.010, efficiency=0.85, quiescent=50e-6, returned=45e-6,
+              diode=5e-9, drift=0.0):
+    """Steady DCM waveform: known frequency, ripple, average, efficiency, quiescent current, diode time and drift (V/s)."""
     time = dense(stop)
     falls = np.arange(0.25e-6, stop, period)
     phase = (time % period) / period
-    out = 1.2 + ripple * (phase - 0.5)
-    load = np.full_like(time, 0.030)
-    pvin = np.full_like(time, SUPPLY)
-    avin = np.full_like(time, SUPPLY)
+    out = 1.2 + ripple * (phase - 0.5) + drift * (time - stop / 2)
+    supply = np.full_like(time, SUPPLY)
     inductor = np.where(phase < 0.3, 0.12 * phase / 0.3, np.maximum(0.0, 0.12 * (1 - (phase - 0.3) / 0.2)))
     power_out = out * inductor
-    drawn = power_out / efficiency - avin * quiescent
+    drawn = power_out / efficiency / SUPPLY - quiescent
     sw = np.where(phase < 0.3, 1.2, 0.0)
     sw = np.where((phase >= 0.5) & (phase < 0.5 + diode / period), -0.7, sw)
+    low_side = np.where((phase >= 0.3) & (phase < 0.5), SUPPLY, 0.0)
     return write(path, {
-        "time": time, "v(out)": out, "v(xdut.gp)": gate(time, falls, 0.2 * period), "v(sw)": sw,
-        "v(pvin)": pvin, "v(avin)": avin, "i(vpvin)": drawn / pvin, "i(vavin)": np.full_like(time, quiescent),
-        "i(vload)": load, "i(lout)": inductor,
+        "time": time, "v(out)": out, "v(xdut.gp)": gate(time, falls, 0.2 * period), "v(xdut.gn)": low_side,
+        "v(sw)": sw, "v(pvin)": supply, "v(pgnd)": np.zeros_like(time), "v(bat)": supply,
+        "i(vpvin)": drawn, "i(vavin)": np.full_like(time, quiescent), "i(vagnd)": np.full_like(time, returned),
+        "i(lout)": inductor, **quiet_gates(time, gate(time, falls, 0.2 * period)),
     })
 
 
@@ -62,10 +69,12 @@ def uneven(path, stop=20e-6, first=1.0e-6, second=1.5e-6, width=0.3e-6):
         end = following[0] if len(following) else stop
         level[(time >= fall) & (time < end)] = 0.0
     flat = np.full_like(time, SUPPLY)
+    zero = np.zeros_like(time)
     return write(path, {
-        "time": time, "v(out)": np.full_like(time, 1.2), "v(xdut.gp)": level, "v(sw)": np.zeros_like(time),
-        "v(pvin)": flat, "v(avin)": flat, "i(vpvin)": np.full_like(time, 0.02), "i(vavin)": np.full_like(time, 1e-4),
-        "i(vload)": np.full_like(time, 0.04), "i(lout)": np.full_like(time, 0.04),
+        "time": time, "v(out)": np.full_like(time, 1.2), "v(xdut.gp)": level, "v(xdut.gn)": zero, "v(sw)": zero,
+        "v(pvin)": flat, "v(pgnd)": zero, "v(bat)": flat, "i(vpvin)": np.full_like(time, 0.02),
+        "i(vavin)": np.full_like(time, 1e-4), "i(vagnd)": np.full_like(time, 1e-4), "i(lout)": np.full_like(time, 0.04),
+        **quiet_gates(time, level),
     })
 
 
@@ -105,10 +114,12 @@ def subharmonic(path, peaks, stop=20e-6, period=0.5e-6):
         peak = peaks[number % len(peaks)]
         inductor[inside] = np.where(phase < 0.5, 0.05 + (peak - 0.05) * phase / 0.5, peak - (peak - 0.05) * (phase - 0.5) / 0.5)
     flat = np.full_like(time, 2.2)
+    zero = np.zeros_like(time)
     return write(path, {
         "time": time, "v(out)": np.full_like(time, 1.2), "v(xdut.gp)": gate(time, falls, 0.25 * period),
-        "v(sw)": np.zeros_like(time), "v(pvin)": flat, "v(avin)": flat, "i(vpvin)": np.full_like(time, 0.06),
-        "i(vavin)": np.full_like(time, 1e-4), "i(vload)": np.full_like(time, 0.1), "i(lout)": inductor,
+        "v(xdut.gn)": zero, "v(sw)": zero, "v(pvin)": flat, "v(pgnd)": zero, "v(bat)": flat,
+        "i(vpvin)": np.full_like(time, 0.06), "i(vavin)": np.full_like(time, 1e-4), "i(vagnd)": np.full_like(time, 1e-4),
+        "i(lout)": inductor, **quiet_gates(time, gate(time, falls, 0.25 * period)),
     })
 
 
