@@ -1,4 +1,4 @@
-error amplifier input offset
+Appvane ea_offset: error amplifier input offset from a DC sweep of the output
 .include ../cells/bias.spice
 .include ../cells/error_amp.spice
 
@@ -12,7 +12,8 @@ rcin cin_esr 0 20m
 ren avin en 10k
 
 * BIAS, SPARE OUTPUTS ON DIODE LOADS
-xbias avin 0 en ib ibvco ibpk ibzc bias
+xbias avin 0 en ib ibvco ibpk ibzc ready bias
+cready ready 0 50f ; logic input
 xldvco ibvco ibvco avin avin sg13_hv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 xldpk ibpk ibpk avin avin sg13_hv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 xldzc ibzc ibzc avin avin sg13_hv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u

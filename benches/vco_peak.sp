@@ -1,209 +1,133 @@
-Appvane vco and peak_comp, VE sweep
+Appvane BENCH: vco and peak_comp, VE sweep across the SFM-to-PWM handover
+.include ../cells/bias.spice
 .include ../cells/vco.spice
 .include ../cells/peak_comp.spice
+.include ../cells/power_core.spice
 
 * SUPPLY
-vbat bat 0 {vdd}
-rbat bat avin 0.5
-cin avin cinr 1u
+vbat cell 0 {vdd}
+rbat cell bat 0.5
+cin bat cinr 1u
 rcin cinr 0 20m
+vpvin bat pvin 0
+vavin bat avin 0
 
 * BIAS AND ENABLE
-iibv ibv 0 2u
-iibp ibp 0 2u
 ven en0 0 pwl(0 0 20n {vdd})
 ren en0 en 1k
+xbias avin 0 en ibea ibv ibp ibzc ready bias
+crdy ready 0 50f ; pwm_logic enable input
+xlea ibea ibea avin avin sg13_hv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; error amplifier bias input
+xlzc ibzc ibzc avin avin sg13_hv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; zero-current comparator bias input
 
-* ERROR VOLTAGE, ZERO FIRST FOR THE MINIMUM FREQUENCY
-vve ve0 0 pwl(0 0 60u 0 60.01u 0.6 62u 0.6
-+ 62.01u 1 72u 1 72.01u 1.1 78u 1.1
-+ 78.01u 1.15 83u 1.15 83.01u 1.2 87u 1.2
-+ 87.01u 1.25 90u 1.25 90.01u 1.3 92.5u 1.3
-+ 92.51u 1.35 95u 1.35 95.01u 1.4 97u 1.4
-+ 97.01u 1.45 99u 1.45 99.01u 1.5 101u 1.5
-+ 101.01u 1.6 103u 1.6 103.01u 1.8 105.5u 1.8)
+* ERROR VOLTAGE
+* First run: floor at 0.6 V, then up to the clamp at 1.8 V and back down at the same rate,
+* so the lag of the spill mirror cancels in the handover. Second run: 1.4 us at each of four
+* levels around it. Each source is zero in the other run.
+.param sweep=1 vh=1.3 dve=0.04
+vves ve0 vel pwl(0 {sweep*0.6} 3.5u {sweep*0.6} 3.55u {sweep*1.0} 5.05u {sweep*1.8} 6.95u {sweep*1.8} 8.45u {sweep*1.0})
+vvel vel 0 pwl(0 {(1-sweep)*0.6} 3.5u {(1-sweep)*0.6} 3.55u {(1-sweep)*(vh-2*dve)}
++ 4.95u {(1-sweep)*(vh-2*dve)} 5u {(1-sweep)*(vh-dve)} 6.4u {(1-sweep)*(vh-dve)} 6.45u {(1-sweep)*(vh+dve)}
++ 7.85u {(1-sweep)*(vh+dve)} 7.9u {(1-sweep)*(vh+2*dve)})
 rve ve0 ve 10k
-
-* OUTPUT SENSE, PULLED LOW AT THE END FOR FOLDBACK
-vvo vo0 0 pwl(0 1.2 105.5u 1.2 105.6u 0.1)
+vvo vo0 0 1.2
 rvo vo0 vout 1k
 
-* SENSE FET AND SWITCH NODE
-* sw sits at the supply (zero inductor current), so the comparator never trips.
-vsup sup 0 {vdd}
-vsns sup sm 0
-rsns sm sns 420
-rsw sup sw 1
-csw sw 0 2p
+* POWER STAGE
+* No inductor current, so sw sits at the supply and the comparator never trips. The high
+* side turns on once the bias has settled and stays on.
+vgp gp0 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
+rgp gp0 gp 10
+vgn gn0 0 0
+rgn gn0 gn 10
+rsw sw 0 10k
+xcore pvin 0 sw gp gn sm power_core
+vsns sm sns 0
 vbl bl0 0 0
 rbl bl0 blank 1k
 
 * CELLS
-xvco avin 0 en ibv ve vout clk set ramp spill vco
-xpeak avin 0 en ibp spill ramp sns sw blank rst peak_comp
-cclk clk 0 20f
-cset set 0 20f
-crst rst 0 20f
+xvco avin 0 en ibv ve vout clk set ramp spillv vco
+vspill spillv spill 0
+xpeak avin 0 pvin en ibp spill ramp sns sw gp blank rst peak_comp
+cclk clk 0 20f ; pwm_logic input
+cset set 0 20f ; pwm_logic input
+crst rst 0 20f ; pwm_logic input
 
 .control
-tran 1n 115.5u
-meas tran vin avg v(bat) from=0 to=1u
-let lw = 2.2u
-let qk = lw/2*(1/(vin-1.2)+1/1.2)
+save v(clk) v(set) v(ve) i(vsns) i(vspill) v(bat)
+tran 1n 8.45u 0 5n
+meas tran vin avg v(bat) from=1u to=2u
+let qk = 2.2u/2*(1/(vin-1.2)+1/1.2)
+set qkv = "$&qk"
 
-* minimum frequency, first full ramp after start-up
-meas tran tm1 when v(clk)=1.5 rise=last from=0 to=5u
-meas tran tm2 when v(clk)=1.5 rise=1 td=5u
-let fmin = 1/(tm2-tm1)
-
-* frequency and threshold at each level
-let vev = vector(13)
-let fv = vector(13)
-let ithv = vector(13)
-let vev[0] = 0.6
-meas tran ith0 find i(vsns) at=61.95u
-let ithv[0] = ith0
-let fv[0] = 0
-let vev[1] = 1
-meas tran ta1 when v(clk)=1.5 rise=1 td=62u
-meas tran tb1 when v(clk)=1.5 rise=2 td=62u
-let fv[1] = 1/(tb1-ta1)
-meas tran ts1 when v(set)=1.5 rise=1 td=$&ta1
-let tq = ts1+30n
-meas tran ith1 find i(vsns) at=$&tq
-let ithv[1] = ith1
-let vev[2] = 1.1
-meas tran ta2 when v(clk)=1.5 rise=1 td=72u
-meas tran tb2 when v(clk)=1.5 rise=2 td=72u
-let fv[2] = 1/(tb2-ta2)
-meas tran ts2 when v(set)=1.5 rise=1 td=$&ta2
-let tq = ts2+30n
-meas tran ith2 find i(vsns) at=$&tq
-let ithv[2] = ith2
-let vev[3] = 1.15
-meas tran ta3 when v(clk)=1.5 rise=1 td=78u
-meas tran tb3 when v(clk)=1.5 rise=2 td=78u
-let fv[3] = 1/(tb3-ta3)
-meas tran ts3 when v(set)=1.5 rise=1 td=$&ta3
-let tq = ts3+30n
-meas tran ith3 find i(vsns) at=$&tq
-let ithv[3] = ith3
-let vev[4] = 1.2
-meas tran ta4 when v(clk)=1.5 rise=1 td=83u
-meas tran tb4 when v(clk)=1.5 rise=2 td=83u
-let fv[4] = 1/(tb4-ta4)
-meas tran ts4 when v(set)=1.5 rise=1 td=$&ta4
-let tq = ts4+30n
-meas tran ith4 find i(vsns) at=$&tq
-let ithv[4] = ith4
-let vev[5] = 1.25
-meas tran ta5 when v(clk)=1.5 rise=1 td=87u
-meas tran tb5 when v(clk)=1.5 rise=2 td=87u
-let fv[5] = 1/(tb5-ta5)
-meas tran ts5 when v(set)=1.5 rise=1 td=$&ta5
-let tq = ts5+30n
-meas tran ith5 find i(vsns) at=$&tq
-let ithv[5] = ith5
-let vev[6] = 1.3
-meas tran ta6 when v(clk)=1.5 rise=1 td=90u
-meas tran tb6 when v(clk)=1.5 rise=2 td=90u
-let fv[6] = 1/(tb6-ta6)
-meas tran ts6 when v(set)=1.5 rise=1 td=$&ta6
-let tq = ts6+30n
-meas tran ith6 find i(vsns) at=$&tq
-let ithv[6] = ith6
-let vev[7] = 1.35
-meas tran ta7 when v(clk)=1.5 rise=1 td=92.5u
-meas tran tb7 when v(clk)=1.5 rise=2 td=92.5u
-let fv[7] = 1/(tb7-ta7)
-meas tran ts7 when v(set)=1.5 rise=1 td=$&ta7
-let tq = ts7+30n
-meas tran ith7 find i(vsns) at=$&tq
-let ithv[7] = ith7
-let vev[8] = 1.4
-meas tran ta8 when v(clk)=1.5 rise=1 td=95u
-meas tran tb8 when v(clk)=1.5 rise=2 td=95u
-let fv[8] = 1/(tb8-ta8)
-meas tran ts8 when v(set)=1.5 rise=1 td=$&ta8
-let tq = ts8+30n
-meas tran ith8 find i(vsns) at=$&tq
-let ithv[8] = ith8
-let vev[9] = 1.45
-meas tran ta9 when v(clk)=1.5 rise=1 td=97u
-meas tran tb9 when v(clk)=1.5 rise=2 td=97u
-let fv[9] = 1/(tb9-ta9)
-meas tran ts9 when v(set)=1.5 rise=1 td=$&ta9
-let tq = ts9+30n
-meas tran ith9 find i(vsns) at=$&tq
-let ithv[9] = ith9
-let vev[10] = 1.5
-meas tran ta10 when v(clk)=1.5 rise=1 td=99u
-meas tran tb10 when v(clk)=1.5 rise=2 td=99u
-let fv[10] = 1/(tb10-ta10)
-meas tran ts10 when v(set)=1.5 rise=1 td=$&ta10
-let tq = ts10+30n
-meas tran ith10 find i(vsns) at=$&tq
-let ithv[10] = ith10
-let vev[11] = 1.6
-meas tran ta11 when v(clk)=1.5 rise=1 td=101u
-meas tran tb11 when v(clk)=1.5 rise=2 td=101u
-let fv[11] = 1/(tb11-ta11)
-meas tran ts11 when v(set)=1.5 rise=1 td=$&ta11
-let tq = ts11+30n
-meas tran ith11 find i(vsns) at=$&tq
-let ithv[11] = ith11
-let vev[12] = 1.8
-meas tran ta12 when v(clk)=1.5 rise=1 td=103u
-meas tran tb12 when v(clk)=1.5 rise=2 td=103u
-let fv[12] = 1/(tb12-ta12)
-meas tran ts12 when v(set)=1.5 rise=1 td=$&ta12
-let tq = ts12+30n
-meas tran ith12 find i(vsns) at=$&tq
-let ithv[12] = ith12
-
-* slope compensation at the top level
-let tq = ts12+50n
-meas tran isa find i(vsns) at=$&tq
-let tq = ts12+250n
-meas tran isb find i(vsns) at=$&tq
-let slope = (isa-isb)*1000/0.2
-
-* foldback
-meas tran tf1 when v(clk)=1.5 rise=2 td=107.5u
-meas tran tf2 when v(clk)=1.5 rise=3 td=107.5u
-let ffold = 1/(tf2-tf1)
-
-* handover and gain ratio
-let iov = fv*(1000*ithv)^2*qk
-let fclamp = fv[12]
-let kh = 0
-let k = 12
-while k > 0
-  if fv[k] >= 0.97*fclamp
-    let kh = k
-  end
-  let k = k-1
-end
-let km = kh-1
-let hve = vev[km]+(0.97*fclamp-fv[km])/(fv[kh]-fv[km])*(vev[kh]-vev[km])
-let kp = kh+1
-let kb = km-1
-let gup = (iov[kp]-iov[kh])/(vev[kp]-vev[kh])
-let gdn = (iov[km]-iov[kb])/(vev[km]-vev[kb])
-let ratio = gup/gdn
-
-let fclamp_mhz = fclamp/1e6
-let floor_ma = ithv[0]*1e6
-let fmin_khz = fmin/1e3
-let ffold_khz = ffold/1e3
-echo "fclamp_mhz = $&fclamp_mhz"
+* floor at low VE
+meas tran ith0 avg i(vsns) from=3u to=3.5u
+let floor_ma = ith0*1e6
 echo "floor_ma = $&floor_ma"
-echo "handover_ve = $&hve"
-echo "gain_ratio = $&ratio"
-echo "slope_a_per_us = $&slope"
-echo "fmin_khz = $&fmin_khz"
-echo "ffold_khz = $&ffold_khz"
-print vev fv ithv iov > vco_peak_levels.txt
+
+* clamp and slope at the top
+meas tran tc1 when v(clk)=1 rise=1 td=5.15u
+meas tran tc2 when v(clk)=1 rise=3 td=5.15u
+let fclamp = 2/(tc2-tc1)
+let fclamp_mhz = fclamp/1e6
+echo "fclamp_mhz = $&fclamp_mhz"
+meas tran tsc when v(set)=1 rise=1 td=$&tc1
+let tq = tsc+50n
+meas tran isa find i(vsns) at=$&tq
+let tq = tsc+250n
+meas tran isb find i(vsns) at=$&tq
+let slope_a_per_us = (isa-isb)*1000/0.2
+echo "slope_a_per_us = $&slope_a_per_us"
+
+* handover where the spill reaches 0.5 uA, mean of the rising and falling sweeps
+meas tran tup when i(vspill)=0.5u rise=1 from=3.5u to=5.15u
+meas tran tdn when i(vspill)=0.5u fall=1 from=6.95u
+meas tran veup find v(ve) at=$&tup
+meas tran vedn find v(ve) at=$&tdn
+let handover_ve = (veup+vedn)/2
+echo "handover_ve = $&handover_ve"
+set vhv = "$&handover_ve"
+
+* second run, one period at each level
+alterparam sweep=0
+alterparam vh=$vhv
+reset
+tran 1n 9.3u 0 5n
+let qk = $qkv
+let tl = vector(4)
+let tl[0] = 3.6u
+let tl[1] = 5.05u
+let tl[2] = 6.5u
+let tl[3] = 7.95u
+let iov = vector(4)
+let m = 0
+while m < 4
+  let tm = tl[m]
+  meas tran ta when v(clk)=1 rise=1 td=$&tm
+  meas tran tb when v(clk)=1 rise=2 td=$&tm
+  meas tran ts when v(set)=1 rise=1 td=$&ta
+  let tq = ts+30n
+  meas tran ithk find i(vsns) at=$&tq
+  meas tran vek avg v(ve) from=$&ta to=$&tb
+  let fk = 1/(tb-ta)
+  let iov[m] = fk*(1000*ithk)^2*qk
+  let fk_mhz = fk/1e6
+  let ik_ma = ithk*1e6
+  echo "level $&m ve $&vek f $&fk_mhz ith $&ik_ma"
+  let m = m+1
+end
+
+* gains over equal VE intervals on either side
+let dve = 0.04
+let gain_below = (iov[1]-iov[0])/dve
+let gain_above = (iov[3]-iov[2])/dve
+let gain_ratio = gain_above/gain_below
+let gain_below_ma_per_v = gain_below*1e3
+let gain_above_ma_per_v = gain_above*1e3
+echo "gain_below_ma_per_v = $&gain_below_ma_per_v"
+echo "gain_above_ma_per_v = $&gain_above_ma_per_v"
+echo "gain_ratio = $&gain_ratio"
 .endc
 
 .end

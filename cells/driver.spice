@@ -1,4 +1,4 @@
-.subckt driver pvin pgnd en hs_on ls_on gp gn
+.subckt driver pvin pgnd en hs_on ls_on gp gn sw vout
 
 * GATE SENSING
 xsgnn gn_off gn pgnd pgnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; strong pull-down, trips near 1 V
@@ -33,7 +33,7 @@ xhppn gp_pu hs_c pgnd pgnd sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=1
 xhppp gp_pu hs_c pvin pvin sg13_hv_pmos w=30u l=0.4u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u ; fast rise turns the final PMOS off first
 xhpnn gp_pd hs_c pgnd pgnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; fast fall turns the final NMOS off first
 xhpnp gp_pd hs_c pvin pvin sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; slow rise, final NMOS turns on last
-xhfp gp gp_pu pvin pvin sg13_hv_pmos w=240u l=0.4u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u ; 70 pC switch gate, 2 ns edge
+xhfp gp gp_pu pvin pvin sg13_hv_pmos w=60u l=0.4u ng=12 as=13.2p ad=11.4p ps=75.3u pd=64.6u ; slow turn-off, sw falls near 1 V/ns so the 1 nH pins ring it only to -1.3 V
 xhfn gp gp_pd pgnd pgnd sg13_hv_nmos w=120u l=0.45u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u
 
 * LOW-SIDE PATH
@@ -54,10 +54,50 @@ xlpnp gn_pd ls_b pvin pvin sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.
 xlfp gn gn_pu pvin pvin sg13_hv_pmos w=160u l=0.4u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u ; 36 pC switch gate, 2 ns edge
 xlfn gn gn_pd pgnd pgnd sg13_hv_nmos w=60u l=0.45u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 
+* DAMPING SWITCH
+* Between the zero-current trip and the next set both switches are off, and sw rings with the
+* inductor at about 33 MHz. A resistance near half the ring's impedance across the inductor
+* damps it within one ring period.
+xdenn den_b en pgnd pgnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdenp den_b en pvin pvin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdnp1 dn_1 hs_on pvin pvin sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdnp2 dn_2 ls_on dn_1 pvin sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdnp3 dn den_b dn_2 pvin sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdnn1 dn hs_on pgnd pgnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdnn2 dn ls_on pgnd pgnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdnn3 dn den_b pgnd pgnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdi1n dg_b dn pgnd pgnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdi1p dg_b dn pvin pvin sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdi2n dg dg_b pgnd pgnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; off within 1 ns of hs_on, before the high side
+xdi2p dg dg_b pvin pvin sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdamp sw dg dm pgnd sg13_hv_nmos w=100u l=0.45u ng=10 as=19.4p ad=17.4p ps=123.9u pd=103.5u ; 40 ohm at tt, 200 ohm at ss_cold
+xrdamp dm vout pgnd rppd w=10u l=8u ; about 200 ohm, sets the damping over the corners
+
 * WIRE LOADS
 cw1 gp_pu pgnd 20f ; estimate, before layout
 cw2 gp_pd pgnd 20f ; estimate
 cw3 gn_pu pgnd 20f ; estimate
 cw4 gn_pd pgnd 20f ; estimate
+cw5 dg pgnd 10f ; estimate
+cw6 dn pgnd 3f ; estimate
+cw7 dg_b pgnd 3f ; estimate
+cw8 dm pgnd 20f ; estimate
+cwgn_off gn_off pgnd 3f ; estimate
+cwgp_on gp_on pgnd 3f ; estimate
+cwgp_off gp_off pgnd 3f ; estimate
+cwhs_a hs_a pgnd 3f ; estimate
+cwhin_1 hin_1 pgnd 2f ; estimate
+cwhin_2 hin_2 pgnd 2f ; estimate
+cwhin_3 hin_3 pgnd 2f ; estimate
+cwhs_b hs_b pgnd 3f ; estimate
+cwhs_c hs_c pgnd 5f ; estimate
+cwls_a ls_a pgnd 3f ; estimate
+cwlin_1 lin_1 pgnd 2f ; estimate
+cwlin_2 lin_2 pgnd 2f ; estimate
+cwlin_3 lin_3 pgnd 2f ; estimate
+cwls_b ls_b pgnd 5f ; estimate
+cwden_b den_b pgnd 2f ; estimate
+cwdn_1 dn_1 pgnd 2f ; estimate
+cwdn_2 dn_2 pgnd 2f ; estimate
 
 .ends

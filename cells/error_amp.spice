@@ -6,14 +6,14 @@ xmnen enb en agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u
 
 * OUTPUT DIVIDER
 * Eight identical units, four a side, so vfb is exactly vout/2.
-xrdiv1 vout div1 agnd rppd w=1u l=292u ; 75 kohm unit
-xrdiv2 div1 div2 agnd rppd w=1u l=292u
-xrdiv3 div2 div3 agnd rppd w=1u l=292u
-xrdiv4 div3 vfb agnd rppd w=1u l=292u
-xrdiv5 vfb div5 agnd rppd w=1u l=292u
-xrdiv6 div5 div6 agnd rppd w=1u l=292u
-xrdiv7 div6 div7 agnd rppd w=1u l=292u
-xrdiv8 div7 agnd agnd rppd w=1u l=292u
+xrdiv1 vout div1 agnd rppd w=1u l=58.4u ; 15 kohm unit, 10 uA from vout, so Rz over 60 kohm gives a midband gain of 30
+xrdiv2 div1 div2 agnd rppd w=1u l=58.4u
+xrdiv3 div2 div3 agnd rppd w=1u l=58.4u
+xrdiv4 div3 vfb agnd rppd w=1u l=58.4u
+xrdiv5 vfb div5 agnd rppd w=1u l=58.4u
+xrdiv6 div5 div6 agnd rppd w=1u l=58.4u
+xrdiv7 div6 div7 agnd rppd w=1u l=58.4u
+xrdiv8 div7 agnd agnd rppd w=1u l=58.4u
 
 * BIAS MIRROR
 xmpb ib ib avin avin sg13_hv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; 0.5 uA a finger
@@ -48,14 +48,23 @@ xmno1off o1 enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.
 xmnveoff ve enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * TYPE-II COMPENSATION
-* Retune these three in the converter loop. Rz over the upper divider half sets the midband gain.
-xrz ve nz agnd rppd w=0.5u l=6920u ; Rz 3.6 Mohm
-xcz nz vfb cap_cmim w=68.3u l=68.3u ; Cz 7 pF
-xcp ve vfb cap_cmim w=10u l=10u ; Cp 0.15 pF
+* Rz over one divider half sets the midband gain, for a crossover near 65 kHz at 50 mA with
+* the modulator's 65 mA/V.
+xrz ve nz agnd rppd w=0.5u l=3460u ; Rz 1.8 Mohm
+xcz nz vfb cap_cmim w=67.3u l=67.3u ; Cz 6.8 pF, zero near 13 kHz
+xcp ve vfb cap_cmim w=12.1u l=12.1u ; Cp 0.22 pF, pole near 400 kHz
 
 * WIRE LOADS
 cve ve agnd 20f ; estimate
 co1 o1 agnd 10f ; estimate
 cvfb vfb agnd 10f ; estimate
 ctail tail agnd 10f ; estimate
+cwenb enb agnd 3f ; estimate
+cwdiv1 div1 agnd 2f ; estimate
+cwdiv2 div2 agnd 2f ; estimate
+cwdiv3 div3 agnd 2f ; estimate
+cwdiv5 div5 agnd 2f ; estimate
+cwdiv6 div6 agnd 2f ; estimate
+cwdiv7 div7 agnd 2f ; estimate
+cwd1 d1 agnd 5f ; estimate
 .ends

@@ -36,7 +36,7 @@ xioutp hs_on hsb avin avin sg13_hv_pmos w=4.8u l=0.4u ng=1 as=1.632p ad=1.632p p
 
 * BLANKING DELAY
 xdp dtop hsb avin avin sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdr dtop dly agnd rppd w=0.5u l=120u ; 50 ns, detector threshold near two thirds of avin
+xdr dtop dly agnd rppd w=0.5u l=110u ; 50 ns with the wire loads, detector threshold near two thirds of avin
 xdn dly hsb agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; empties the capacitor within a few ns
 xdc dly agnd cap_cmim w=20u l=20u ; 0.6 pF, 2 pC a cycle from avin
 xidetn detb dly agnd agnd sg13_hv_nmos w=0.6u l=4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long and weak, so the threshold sits high
@@ -77,5 +77,29 @@ cw1 hs agnd 10f ; estimate, before layout
 cw2 hsb agnd 10f ; estimate
 cw3 blanki agnd 5f ; estimate
 cw4 lsb agnd 5f ; estimate
+cwenb enb agnd 3f ; estimate
+cwsetb setb agnd 3f ; estimate
+cwrstb rstb agnd 3f ; estimate
+cwsq sq agnd 3f ; estimate
+cwgset_s gset_s agnd 3f ; estimate
+cwrq rq agnd 3f ; estimate
+cwgrst_s grst_s agnd 3f ; estimate
+cwrb rb agnd 3f ; estimate
+cwgclr_s1 gclr_s1 agnd 3f ; estimate
+cwgclr_s2 gclr_s2 agnd 3f ; estimate
+cwghs_n ghs_n agnd 3f ; estimate
+cwghs_p ghs_p agnd 3f ; estimate
+cwdtop dtop agnd 3f ; estimate
+cwdetb detb agnd 3f ; estimate
+cwdet det agnd 3f ; estimate
+cwgbl_s gbl_s agnd 3f ; estimate
+cwblankb blankb agnd 3f ; estimate
+cwcb cb agnd 3f ; estimate
+cwgzc_s1 gzc_s1 agnd 3f ; estimate
+cwgzc_s2 gzc_s2 agnd 3f ; estimate
+cwgls_n gls_n agnd 3f ; estimate
+cwls ls agnd 3f ; estimate
+cwgls_p gls_p agnd 3f ; estimate
+cwgout_s gout_s agnd 3f ; estimate
 
 .ends

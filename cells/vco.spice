@@ -34,17 +34,30 @@ xnenb sb en agnd agnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u 
 
 * CLAMP AND SPILL
 xpspill x x avin avin sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; takes the excess over the clamp
-xpsout spill x avin avin sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xpsout sp x avin avin sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xpscopy z x avin avin sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xpchg z z avin avin sg13_hv_pmos w=20u l=8u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; min(I_ve, I_clamp)
 xpramp ramp z avin avin sg13_hv_pmos w=20u l=8u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 
 * FOLDBACK
+* The foldback current is returned into the charging node only. Sunk from x, it would come back
+* out of the spill mirror and raise the peak threshold while vout is low.
 xpftail ft ib avin avin sg13_hv_pmos w=1.8u l=8u ng=2 as=0.612p ad=0.342p ps=4.96u pd=2.56u ; 0.9 uA
 xpfa fa vout ft ft sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide linear range
 xpfb agnd fref ft ft sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnfd fa fa agnd agnd sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnfo x fa agnd agnd sg13_hv_nmos w=10u l=2u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u ; steals up to 90 % of the clamp
+xnfo fp fa agnd agnd sg13_hv_nmos w=10u l=2u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u ; up to 90 % of the clamp
+xpfd fp fp avin avin sg13_hv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xpfz z fp avin avin sg13_hv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; cancels charging current only
+
+* SPILL CUT
+* The spill output opens once more than half of the foldback current flows, so the peak
+* threshold stays at its floor until vout is near its foldback level.
+xnfs fs fa agnd agnd sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0 to 0.9 uA
+xpfs fs ib avin avin sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.5 uA reference
+xpfi fsb fs avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnfi fsb fs agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpcut spill fsb sp avin sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; wide, a few mV in series with the spill
 
 * RAMP CAPACITOR
 * The ramp rises from agnd to the trip level. The gate capacitor sits against avin, so a supply
@@ -140,5 +153,23 @@ cwc2 c2 agnd 3f ; estimate
 cwmn mn agnd 3f ; estimate
 cwsa sa agnd 3f ; estimate
 cwsb sb agnd 3f ; estimate
+cwfp fp agnd 5f ; estimate
+cwfs fs agnd 3f ; estimate
+cwfsb fsb agnd 3f ; estimate
+cwsp sp agnd 5f ; estimate
 cwenb enb agnd 3f ; estimate
+cwt11 t11 agnd 2f ; estimate
+cwt10 t10 agnd 2f ; estimate
+cwt9 t9 agnd 2f ; estimate
+cwt8 t8 agnd 2f ; estimate
+cwfref fref agnd 2f ; estimate
+cwt6 t6 agnd 2f ; estimate
+cwt5 t5 agnd 2f ; estimate
+cwt4 t4 agnd 2f ; estimate
+cwt3 t3 agnd 2f ; estimate
+cwt2 t2 agnd 2f ; estimate
+cwt1 t1 agnd 2f ; estimate
+cwft ft agnd 3f ; estimate
+cwfa fa agnd 3f ; estimate
+cwct ct agnd 5f ; estimate
 .ends
