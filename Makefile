@@ -24,8 +24,8 @@ layout:
 signoff:
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-# Converter runs too long for CI, at every corner
-LONG_BENCHES := loop_gain startup_en ccm_100ma
+# Converter runs that CI holds at tt only, at every corner
+LONG_BENCHES := loop_gain_5ma startup_en ccm_100ma
 LONG_CORNERS := tt ss_cold ss_hot ff_hot
 
 long:

@@ -16,13 +16,31 @@ ren ensrc en 1k
 vsense out sense 0
 rload load 0 12
 
-.ic v(out)=1.2 v(xdut.ve)=1.6 v(xdut.ramp)=0 v(xdut.xvco.q)=0 v(xdut.xlogic.hs)=0 v(xdut.xlogic.ls)=0
+* STARTING STATE
+* VE starts where the loop settles at this load and corner (the ccm_100ma runs of the README), so that the window
+* opens in steady state. The corner is told apart by its supply and temperature.
+.param ve_start=1.6
+.csparam supply={vdd}
+.ic v(out)=1.2 v(xdut.ve)={ve_start} v(xdut.ramp)=0 v(xdut.xvco.q)=0 v(xdut.xlogic.hs)=0 v(xdut.xlogic.ls)=0
 
 .control
+let celsius = $temp
+if supply > 3.15
+  alterparam ve_start=1.6
+end
+if supply < 2.5
+  if celsius < 27
+    alterparam ve_start=1.65
+  else
+    alterparam ve_start=1.65
+  end
+end
+reset
+option klu
 set wr_singlescale
 set wr_vecnames
-save v(out) v(xdut.gp) v(sw) v(pvin) v(avin) i(vpvin) i(vavin) i(vload) i(lout)
-tran 1n 30u
-wrdata wave.txt v(out) v(xdut.gp) v(sw) v(pvin) v(avin) i(vpvin) i(vavin) i(vload) i(lout)
+save v(out) v(xdut.gp) v(xdut.gn) v(sw) v(pvin) v(pgnd) v(bat) i(vpvin) i(vavin) i(vagnd) i(lout) v(xdut.xpeak.pg) v(xdut.xzero.rg) v(xdut.xdriver.dg) v(xdut.ve)
+tran 2n 12u 0 2n
+wrdata wave.txt v(out) v(xdut.gp) v(xdut.gn) v(sw) v(pvin) v(pgnd) v(bat) i(vpvin) i(vavin) i(vagnd) i(lout) v(xdut.xpeak.pg) v(xdut.xzero.rg) v(xdut.xdriver.dg) v(xdut.ve)
 .endc
 .end

@@ -1,4 +1,4 @@
-Appvane loop_gain: loop gain from tones injected into the output sense, at 50 mA and 5 mA
+Appvane loop_gain: loop gain at 50 mA from tones injected into the output sense
 .include ../cells/bias.spice
 .include ../cells/error_amp.spice
 .include ../cells/vco.spice
@@ -10,34 +10,44 @@ Appvane loop_gain: loop gain from tones injected into the output sense, at 50 mA
 .include ../cells/buck.spice
 .include board.inc
 
-.param rl=24 ve_start=1.4
-
 * ENABLE AND LOAD
 ven ensrc 0 {vdd}
 ren ensrc en 1k
-rload load 0 {rl}
+rload load 0 24
 
 * INJECTION
-vtone20k inj1 out sin(0 1.5m 20k 0 0 0)
-vtone40k inj2 inj1 sin(0 1.5m 40k 0 0 37)
-vtone60k inj3 inj2 sin(0 1.5m 60k 0 0 148)
-vtone80k inj4 inj3 sin(0 1.5m 80k 0 0 333)
-vtone100k inj5 inj4 sin(0 1.5m 100k 0 0 232)
-vtone140k inj6 inj5 sin(0 1.5m 140k 0 0 205)
-vtone200k sense inj6 sin(0 1.5m 200k 0 0 252)
+* Four tones on a 40 kHz grid around the 65 kHz crossover, so the 25 us after the settle hold
+* whole periods of each. Phases are spread to keep the summed peak near twice one tone.
+vtone40k inj1 out sin(0 2m 40k 0 0 0)
+vtone80k inj2 inj1 sin(0 2m 80k 0 0 90)
+vtone120k inj3 inj2 sin(0 2m 120k 0 0 200)
+vtone160k sense inj3 sin(0 2m 160k 0 0 310)
 
+* STARTING STATE
+* VE starts where the loop settles at this load and corner (the load_50ma runs of the README), so that the window
+* opens in steady state. The corner is told apart by its supply and temperature.
+.param ve_start=1.5
+.csparam supply={vdd}
 .ic v(out)=1.2 v(xdut.ve)={ve_start} v(xdut.ramp)=0 v(xdut.xvco.q)=0 v(xdut.xlogic.hs)=0 v(xdut.xlogic.ls)=0
 
 .control
+let celsius = $temp
+if supply > 3.15
+  alterparam ve_start=1.54
+end
+if supply < 2.5
+  if celsius < 27
+    alterparam ve_start=1.54
+  else
+    alterparam ve_start=1.61
+  end
+end
+reset
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(out) v(sense)
-tran 1n 70u
-wrdata wave50.txt v(out) v(sense)
-alterparam rl=240
-alterparam ve_start=1.0
-reset
-tran 1n 70u
-wrdata wave5.txt v(out) v(sense)
+tran 2n 27u 0 2n
+wrdata wave.txt v(out) v(sense)
 .endc
 .end

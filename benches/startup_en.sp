@@ -20,7 +20,7 @@ rload load 0 40
 set wr_singlescale
 set wr_vecnames
 save v(out) i(lout)
-tran 1n 150u
+tran 2n 150u 0 2n
 wrdata wave.txt v(out) i(lout)
 .endc
 .end
