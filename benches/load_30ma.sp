@@ -17,22 +17,25 @@ vsense out sense 0
 rload load 0 40
 
 * STARTING STATE
-* VE starts where the loop settles at this load and corner (the load_30ma runs of the README), so that the window
-* opens in steady state. The corner is told apart by its supply and temperature.
-.param ve_start=1.01
+* The loop starts where it settles at this load and corner (the load_30ma runs of the README), so
+* that the window opens in steady state. The corner is told apart by its supply and
+* temperature. The state sits on Cz (node nz), and VE itself starts no lower than 1.1 V,
+* because below it the operating point failed at ss_cold.
+.param ve_start=1.375
+.param ve_op={max(ve_start, 1.1)}
 .csparam supply={vdd}
-.ic v(out)=1.2 v(xdut.ve)={ve_start} v(xdut.ramp)=0 v(xdut.xvco.q)=0 v(xdut.xlogic.hs)=0 v(xdut.xlogic.ls)=0
+.ic v(out)=1.2 v(xdut.ve)={ve_op} v(xdut.xamp.nz)={ve_start} v(xdut.ramp)=0 v(xdut.xvco.q)=0 v(xdut.xlogic.hs)=0 v(xdut.xlogic.ls)=0
 
 .control
 let celsius = $temp
 if supply > 3.15
-  alterparam ve_start=1.07
+  alterparam ve_start=1.515
 end
 if supply < 2.5
   if celsius < 27
-    alterparam ve_start=0.99
+    alterparam ve_start=1.4
   else
-    alterparam ve_start=1.09
+    alterparam ve_start=1.54
   end
 end
 reset
@@ -40,7 +43,7 @@ option klu
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.gp) v(xdut.gn) v(sw) v(pvin) v(pgnd) v(bat) i(vpvin) i(vavin) i(vagnd) i(lout) v(xdut.xpeak.pg) v(xdut.xzero.rg) v(xdut.xdriver.dg) v(xdut.ve)
-tran 2n 20u 0 2n
+tran 2n 14u 0 2n
 wrdata wave.txt v(out) v(xdut.gp) v(xdut.gn) v(sw) v(pvin) v(pgnd) v(bat) i(vpvin) i(vavin) i(vagnd) i(lout) v(xdut.xpeak.pg) v(xdut.xzero.rg) v(xdut.xdriver.dg) v(xdut.ve)
 .endc
 .end

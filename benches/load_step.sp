@@ -19,23 +19,25 @@ rload load 0 240
 istep load 0 pwl(0 0 8u 0 9u 45m)
 
 * STARTING STATE
-* VE starts where the loop settles at 5 mA and this corner (the loop_gain_5ma runs of the
-* README), so that the cycles before the step are steady. The corner is told apart by its
-* supply and temperature.
-.param ve_start=0.77
+* The loop starts where it settles at 5 mA and this corner (the loop_gain_5ma runs of the README), so
+* that the window opens in steady state. The corner is told apart by its supply and
+* temperature. The state sits on Cz (node nz), and VE itself starts no lower than 1.1 V,
+* because below it the operating point failed at ss_cold.
+.param ve_start=0.88
+.param ve_op={max(ve_start, 1.1)}
 .csparam supply={vdd}
-.ic v(out)=1.2 v(xdut.ve)={ve_start} v(xdut.ramp)=0 v(xdut.xvco.q)=0 v(xdut.xlogic.hs)=0 v(xdut.xlogic.ls)=0
+.ic v(out)=1.2 v(xdut.ve)={ve_op} v(xdut.xamp.nz)={ve_start} v(xdut.ramp)=0 v(xdut.xvco.q)=0 v(xdut.xlogic.hs)=0 v(xdut.xlogic.ls)=0
 
 .control
 let celsius = $temp
 if supply > 3.15
-  alterparam ve_start=0.83
+  alterparam ve_start=0.86
 end
 if supply < 2.5
   if celsius < 27
-    alterparam ve_start=0.75
+    alterparam ve_start=0.86
   else
-    alterparam ve_start=0.85
+    alterparam ve_start=0.87
   end
 end
 reset

@@ -24,22 +24,25 @@ vtone120k inj3 inj2 sin(0 2m 120k 0 0 200)
 vtone160k sense inj3 sin(0 2m 160k 0 0 310)
 
 * STARTING STATE
-* VE starts where the loop settles at this load and corner (the load_50ma runs of the README), so that the window
-* opens in steady state. The corner is told apart by its supply and temperature.
-.param ve_start=1.5
+* The loop starts where it settles at this load and corner (the load_50ma runs of the README), so
+* that the window opens in steady state. The corner is told apart by its supply and
+* temperature. The state sits on Cz (node nz), and VE itself starts no lower than 1.1 V,
+* because below it the operating point failed at ss_cold.
+.param ve_start=1.57
+.param ve_op={max(ve_start, 1.1)}
 .csparam supply={vdd}
-.ic v(out)=1.2 v(xdut.ve)={ve_start} v(xdut.ramp)=0 v(xdut.xvco.q)=0 v(xdut.xlogic.hs)=0 v(xdut.xlogic.ls)=0
+.ic v(out)=1.2 v(xdut.ve)={ve_op} v(xdut.xamp.nz)={ve_start} v(xdut.ramp)=0 v(xdut.xvco.q)=0 v(xdut.xlogic.hs)=0 v(xdut.xlogic.ls)=0
 
 .control
 let celsius = $temp
 if supply > 3.15
-  alterparam ve_start=1.54
+  alterparam ve_start=1.68
 end
 if supply < 2.5
   if celsius < 27
-    alterparam ve_start=1.54
+    alterparam ve_start=1.62
   else
-    alterparam ve_start=1.61
+    alterparam ve_start=1.72
   end
 end
 reset

@@ -16,30 +16,33 @@ ren ensrc en 1k
 rload load 0 240
 
 * INJECTION
-* Four tones on a 10 kHz grid around the 20 to 40 kHz crossover, so the 100 us after the settle
-* hold whole periods of each.
-vtone10k inj1 out sin(0 2m 10k 0 0 0)
-vtone20k inj2 inj1 sin(0 2m 20k 0 0 90)
-vtone30k inj3 inj2 sin(0 2m 30k 0 0 200)
-vtone40k sense inj3 sin(0 2m 40k 0 0 310)
+* Four tones on a 20 kHz grid around the estimated 40 kHz crossover, so the 50 us after the
+* settle hold whole periods of each.
+vtone20k inj1 out sin(0 2m 20k 0 0 0)
+vtone40k inj2 inj1 sin(0 2m 40k 0 0 90)
+vtone60k inj3 inj2 sin(0 2m 60k 0 0 200)
+vtone80k sense inj3 sin(0 2m 80k 0 0 310)
 
 * STARTING STATE
-* VE starts where the loop settles at this load and corner (the loop_gain_5ma runs of the README), so that the window
-* opens in steady state. The corner is told apart by its supply and temperature.
-.param ve_start=0.77
+* The loop starts where it settles at this load and corner (the loop_gain_5ma runs of the README), so
+* that the window opens in steady state. The corner is told apart by its supply and
+* temperature. The state sits on Cz (node nz), and VE itself starts no lower than 1.1 V,
+* because below it the operating point failed at ss_cold.
+.param ve_start=0.88
+.param ve_op={max(ve_start, 1.1)}
 .csparam supply={vdd}
-.ic v(out)=1.2 v(xdut.ve)={ve_start} v(xdut.ramp)=0 v(xdut.xvco.q)=0 v(xdut.xlogic.hs)=0 v(xdut.xlogic.ls)=0
+.ic v(out)=1.2 v(xdut.ve)={ve_op} v(xdut.xamp.nz)={ve_start} v(xdut.ramp)=0 v(xdut.xvco.q)=0 v(xdut.xlogic.hs)=0 v(xdut.xlogic.ls)=0
 
 .control
 let celsius = $temp
 if supply > 3.15
-  alterparam ve_start=0.83
+  alterparam ve_start=0.86
 end
 if supply < 2.5
   if celsius < 27
-    alterparam ve_start=0.75
+    alterparam ve_start=0.86
   else
-    alterparam ve_start=0.85
+    alterparam ve_start=0.87
   end
 end
 reset
@@ -47,7 +50,7 @@ option klu
 set wr_singlescale
 set wr_vecnames
 save v(out) v(sense)
-tran 2n 105u 0 2n
+tran 2n 55u 0 2n
 wrdata wave.txt v(out) v(sense)
 .endc
 .end
