@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_OUT := build/sim
 
-.PHONY: sim test pytest layout signoff long clean
+.PHONY: sim test pytest layout signoff long crossings clean
 
 sim:
 	$(SIGNOFF) sim signoff/appvane.toml load_30ma --corner tt --out $(SIM_OUT)
@@ -31,6 +31,14 @@ LONG_CORNERS := tt ss_cold ss_hot ff_hot
 long:
 	@for bench in $(LONG_BENCHES); do for corner in $(LONG_CORNERS); do \
 		$(SIGNOFF) sim benches/long.toml $$bench --corner $$corner --out build/long_$${bench}_$${corner}; done; done
+
+# One bench a block at the crossings of the specification ranges, outside CI
+CROSS_BENCHES := bias_startup pwm_logic zcd_trip peak_delay vco_peak
+CROSS_CORNERS := x_ss_cold_bcs x_ff_hot_22 x_ff_hot_wcs x_ss_hot_33 x_tt_cold_33
+
+crossings:
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$${bench}_$${corner}; done; done
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-Appvane BENCH: bias start-up from supply ramps and enable, ready delay, output current
+Appvane bias_startup: bias start-up from supply ramps and enable, ready delay, output current
 .include ../cells/bias.spice
 
 * FAST SUPPLY RAMP, EN TIED TO THE SUPPLY

@@ -29,13 +29,13 @@ rload load 0 24
 .control
 let celsius = $temp
 if supply > 3.15
-  alterparam ve_start=1.68
+  alterparam ve_start=1.62
 end
 if supply < 2.5
   if celsius < 27
     alterparam ve_start=1.62
   else
-    alterparam ve_start=1.72
+    alterparam ve_start=1.84
   end
 end
 reset
@@ -43,7 +43,7 @@ option klu
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.gp) v(xdut.gn) v(sw) v(pvin) v(pgnd) v(bat) i(vpvin) i(vavin) i(vagnd) i(lout) v(xdut.xpeak.pg) v(xdut.xzero.rg) v(xdut.xdriver.dg) v(xdut.ve)
-tran 2n 12u 0 2n
+tran 2n 14u 0 2n
 wrdata wave.txt v(out) v(xdut.gp) v(xdut.gn) v(sw) v(pvin) v(pgnd) v(bat) i(vpvin) i(vavin) i(vagnd) i(lout) v(xdut.xpeak.pg) v(xdut.xzero.rg) v(xdut.xdriver.dg) v(xdut.ve)
 .endc
 .end

@@ -11,12 +11,13 @@ Appvane load_step: 5 to 50 mA load step with a 1 us edge
 .include board.inc
 
 * ENABLE AND LOAD
-* The load steps from 5 to 50 mA with a 1 us edge at 8 us.
+* The load steps from 5 to 50 mA with a 1 us edge at 11 us, after at least three SFM cycles
+* at every corner.
 ven ensrc 0 {vdd}
 ren ensrc en 1k
 vsense out sense 0
 rload load 0 240
-istep load 0 pwl(0 0 8u 0 9u 45m)
+istep load 0 pwl(0 0 11u 0 12u 45m)
 
 * STARTING STATE
 * The loop starts where it settles at 5 mA and this corner (the loop_gain_5ma runs of the README), so
@@ -45,7 +46,7 @@ option klu
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.gp) v(pvin)
-tran 2n 28u 0 2n
+tran 2n 31u 0 2n
 wrdata wave.txt v(out) v(xdut.gp) v(pvin)
 .endc
 .end

@@ -1,4 +1,4 @@
-Appvane BENCH: peak_comp trip, delay after high-side turn-on and false trips after blanking
+Appvane peak_delay: peak_comp trip, delay after high-side turn-on and false trips after blanking
 .include ../cells/bias.spice
 .include ../cells/peak_comp.spice
 .include ../cells/power_core.spice

@@ -1,4 +1,4 @@
-Appvane BENCH: peak_comp and sense FET trip current at the floor, mismatch
+Appvane peak_trip_match: peak_comp and sense FET trip current at the floor, mismatch
 .include ../cells/bias.spice
 .include ../cells/peak_comp.spice
 .include ../cells/power_core.spice

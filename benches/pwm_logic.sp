@@ -1,4 +1,4 @@
-pwm_logic: every order of set, clk, rst, zc and en
+Appvane pwm_logic: every order of set, clk, rst, zc and en
 .include ../cells/pwm_logic.spice
 
 * SUPPLY

@@ -1,4 +1,4 @@
-Appvane BENCH: VCO clamp frequency with device mismatch, VE above the handover
+Appvane vco_clamp_match: VCO clamp frequency with device mismatch, VE above the handover
 .include ../cells/bias.spice
 .include ../cells/vco.spice
 .include ../cells/peak_comp.spice

@@ -1,4 +1,4 @@
-Appvane BENCH: vco and peak_comp, VE sweep across the SFM-to-PWM handover
+Appvane vco_peak: vco and peak_comp, VE sweep across the SFM-to-PWM handover
 .include ../cells/bias.spice
 .include ../cells/vco.spice
 .include ../cells/peak_comp.spice

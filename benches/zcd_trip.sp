@@ -1,4 +1,4 @@
-Appvane BENCH: zero-current comparator trip and delay against the low-side switch
+Appvane zcd_trip: zero-current comparator trip and delay against the low-side switch
 .include ../cells/bias.spice
 .include ../cells/zcd_comp.spice
 .include ../cells/power_core.spice

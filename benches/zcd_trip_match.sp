@@ -1,4 +1,4 @@
-Appvane BENCH: zero-current comparator trip current under mismatch
+Appvane zcd_trip_match: zero-current comparator trip current under mismatch
 .include ../cells/bias.spice
 .include ../cells/zcd_comp.spice
 .include ../cells/power_core.spice

@@ -21,13 +21,18 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 ## peak_comp
 
 - **Threshold stuck at the floor for 0.1 V of VE after the clamp.** The rectifier node collapsed and its 0.8 pF mirror gate recovered slowly. The diode and the x10 mirror are now 1 um long.
-- **False trip at the end of blanking (converter, tt).** With the comparator's sinks switched off during blanking, the comparator woke at the end of blanking in a tripped state, so every cycle ran for the minimum on-time (about 53 ns) with inductor peaks near 54 mA, under the 80 mA floor. The sinks and the gain stage now run whenever en is high, and only rst is gated by blank. Cycles then alternate between a short and a long on-time (about 53 ns and 215 ns), with peaks near 175 mA. The comparator still does not settle within the 50 ns of blanking after the high side turns on, and this is open (the converter rows that it moves are listed as pending).
+- **False trip at the end of blanking (converter, tt).** With the comparator's sinks switched off during blanking, the comparator woke at the end of blanking in a tripped state, so every cycle ran for the minimum on-time (about 53 ns) with inductor peaks near 54 mA, under the 80 mA floor. The sinks and the gain stage now run whenever en is high, and only rst is gated by blank. Cycles then alternate between a short and a long on-time (about 53 ns and 215 ns), with peaks near 175 mA. The comparator still does not settle within the 50 ns of blanking after the high side turns on, and this was open in the first converter. The inputs are now held near pvin through pass devices and pull-ups across the off-time, and the floor and slope sinks run with the high side only, so the delay at 10 mV overdrive is 15 to 19 ns in peak_delay.
+- **Late trip in DCM pulses.** The comparator tripped 34 to 69 mA above its static trip in a DCM pulse (peak_delay, dcm_overshoot_ma), while its delay at 10 mV overdrive was only 15 to 25 ns. At zero current the sense difference is about -34 mV, so o1 rails about 0.7 V above g, and the 2 uA gain stage slews o2 slowly. More branch current while the high side is on and a resistive tie from o1 to g were rejected (false trips, or a moved static trip). A clamp of o1 referenced to a replica of g, with a 6 uA gain stage, brings it to 10.5 to 17.7 mA.
+- **False trip after turn-on at ff_hot.** With the larger gain stage, rst rose 25 ns after turn-on at -10 mV overdrive. The release of the hold switch kicked o1 57 mV below g. A half-size dummy driven by the inverse of pgc halves the kick; a full-size one pushed the ss_hot delay to 32.6 ns.
+- **peak_delay stalls at the ss corners.** With the sign-off options the block bench stopped with timestep too small at bat at ss_cold and ss_hot, on the forced switch current meeting the sharp dead-time edge, with the old cell as well. The bench has a 100 pF and 10 ohm snubber on sw; 20 pF still stalled at ss_cold. The converter benches have no snubber.
 
 ## Converter benches
 
 - **No operating point.** The transient operating point of the whole converter failed (gmin and source stepping, then the transient fallback), because the VCO is a relaxation oscillator with no clean DC state and the PWM latches have two. The decks now set the state at the start of a DCM period with .ic (ramp at 0 V, the VCO latch and both PWM latches reset, besides vout and VE), and signoff runs ngspice with itl1=500 and itl2=500.
-- **Timestep too small at the zero-current trip.** Transients stopped at random at the moment the zero-current comparator switched, with ngspice reporting trouble at the input node. A 1 fF shunt capacitance on every node (cshunt), and then a gmin of 1e-11 S, got some runs through but stopped others at other places. A 10 fF shunt on every node, taken as the wire-load estimate of every net, got load_50ma at tt through the event where it had stopped before. Runs that still stop are listed as pending.
-- **Blanking too long at ss_hot.** With the 10 fF shunt on every node, the blanking delay of pwm_logic reads 64.7 ns at ss_hot against the 40 to 60 ns window (58.7 ns in the block bench without it). This is open.
+- **Timestep too small at comparator edges.** With the review repairs in place, load_30ma at tt stopped at 0.6 to 4.8 us with "timestep too small" at node bat (sometimes pvin or vagnd#branch), with a 20 ns maximum step and the 10 fF node shunt. The stops fell on regenerative edges: the zero-current comparator's feedback and the VCO comparator, each reached on a long step while its node grew exponentially. Looser tolerances (reltol 1e-3 or 3e-4, abstol 1e-8, trtol 30) stopped earlier, and chgtol 1e-16 or 1e-17, newtrunc, 0.5 nH of ESL on the board capacitors, 15 ohm across the pin inductances and ideal resistors in place of rppd did not cure it. Backward Euler (maxord=1) ran through but at more than twice the CPU time. A 2 ns maximum step runs 30 us through (63 117 time points, 582 s at tt), and its figures agree with a 1 ns step within 0.5 % (vout 1.2348 V both, efficiency 93.97 % both, fsw 0.742 against 0.740 MHz). The converter decks now use 2 ns. Without the node shunt, or with 3 fF, the 2 ns runs still stopped (at 5.0 and 27.3 us), so the 10 fF shunt stays, with its reason in the configuration.
+- **Operating point lost after reset.** The decks choose VE for the corner with alterparam and reset. After reset ngspice solves with SPARSE, whose operating point failed at ss_cold for every VE tried but 1.3 V, and the transient fallback then started the converter from 0 V. The decks select KLU again after reset. KLU still failed at ss_cold with VE at 0.99 V (load_30ma), while 1.1 to 1.3 V converged, so VE itself starts no lower than 1.1 V and the loop's state is set on Cz (node nz), which VE follows within a few hundred nanoseconds.
+- **Switch gates over their limit with 1 nH pins.** With 1 nH in each of pvin, pgnd and sw, the high side's 2 ns turn-off rang sw to -2.35 V and pvin to 3.77 V at tt, so the high side's gate saw 5.7 V to its drain. A quarter of the final pull-up (60 um) slows the turn-off, and sw now dips to -1.28 V (gate to drain 3.8 V). What is left is the body-diode and third-quadrant drop of the low side during dead time, added to pvin.
+- **Loop crossover fell with the new modulator.** The repaired threshold gives 55 to 65 mA/V of output current per volt of VE at the handover, about a fifth of the first converter's, so the type-II values of the review (1.8 MOhm, 28 pF, 0.3 pF over a 300 kOhm divider half) would cross near 13 kHz at 50 mA, too low for the load-step rows. The divider units are now 15 kOhm (10 uA from vout), for a midband gain of 30 with the same 1.8 MOhm, and Cz and Cp are 6.8 pF and 0.22 pF.
 - **Efficiency above 100 %.** At 30 mA the first figure was 102 %, because the output power was taken from the load current, and the output capacitor was discharging during the window. The output power is now the output voltage times the inductor current.
 
 ## pwm_logic
@@ -40,6 +45,12 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 - **Non-overlap too long.** Weak sensing inverters driving that RC then gave 13 to 30 ns. Normal-strength sensing inverters, skewed by ratio, bring it to 3.0 to 7.8 ns.
 
 ## zcd_comp
+
+- **Offset larger than the signal (R18).** The 4/1 um input devices gave about 4 mV of offset sigma against 5.6 mV of signal at the trip. They are now 48/4 um, and the PMOS mirrors 6/6 um, which set most of the remaining offset (trip sigma 4.26 mA before the mirrors grew, 3.27 mA after).
+- **Delay of 33 to 45 ns.** cmp was held at ground and vb was unbiased between windows, so both climbed to the trip level through 200 kOhm in every window. The input and vb branches now stay on, and cmp is tied to vb until the replica closes.
+- **Idle current up 8 uA after the precharge.** The second stage conducted through its pull-up while cmp waited at the trip level. A source switch gated by the replica gate stops it.
+- **Static trip moving with the corner.** The follower clamp, gated from the cascode bias, most likely conducted near the trip level, and the second-stage source switch had no match in the vb branch. The clamp is removed and a quarter-size switch sits in series with the vb device.
+- **Slow first stage.** The cascode was in triode at the trip level, so its source capacitance loaded cmp. The cascode is removed.
 
 - **Slow wake-up.** The comparator took about 70 ns to start, because the gated mirror node was charged only by the 2 uA bias sink. The diode and reference branch now stay on while en is high, and only the 8 uA branch and the second stage are gated by ls_on.
 - **False trip at 75 mA.** sw is still at pvin when ls_on rises, which kicked the common-gate source and gate nodes. The replica gate is now delayed, its source clamped to pgnd, and zc held low a few ns longer.
