@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any circuit existed, and a second reading of the plan and the specification added three cases (S1 to S3). Each row gives the failing case, its severity, the fix that is now in the circuit, and the run that covers it. The status is that of the runs named in the README results, on the schematic at the typical corner unless said otherwise.
+The plan was reviewed by reading and hand calculation before any circuit existed, and a second reading of the plan and the specification added three cases (S1 to S3). Each row gives the failing case, its severity, the fix that is now in the circuit, and the run that covers it. The status is that of the sign-off run named in the README results, on the schematic of every block with the power core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ The plan was reviewed by reading and hand calculation before any circuit existed
      - A linear VCO gives the same SFM modulator gain at every load, so the crossover at 2 mA sits near the 130 kHz switching frequency and pulses bunch.
      - Serious
      - The VE-to-current stage is one NMOS in saturation (square law), so the SFM gain rises with frequency.
-     - loop_gain at 5 mA (phase_margin_5ma_deg) and load_2ma (period_spread_pct), both with project rows. Open: neither figure is measured yet (see the pending list).
+     - loop_gain_5ma (phase_margin_5ma_deg) at tt and load_2ma (period_spread_pct) at every corner, with project rows. Period spread 6.3 to 9.0 % (met); 5 mA phase margin 43.6 degrees (open, pending).
    * - R2
      - The slope ramp from the VCO pulls the threshold below the floor near the clamp, and the gain below the clamp collapses.
      - Serious
      - The threshold is 10 x (floor + max(0, spill - slope)), built as a current rectifier, so it never falls below the floor.
-     - vco_peak (floor_ma, slope_a_per_us) at every corner. Floor 80 to 82 mA in the block bench at every corner, slope 0.16 to 0.19 A/us.
+     - vco_peak (floor_ma, slope_a_per_us) at every corner. Floor 74.0 to 89.2 mA (met), slope 0.039 to 0.077 A/us.
    * - R3
      - The floor and the clamp onset come from references that do not track, which opens a dead band or doubles the gain at the handover.
      - Serious
      - One VE-to-current stage feeds the ramp, and the current above the clamp spills 1:1 into the threshold branch, so the handover happens at one VE.
-     - vco_peak (handover_ve, gain_ratio) at every corner. Handover at VE of 1.23 to 1.36 V. The gain ratio is 4.0 to 5.3 against the project limit of 0.5 to 2, open.
+     - vco_peak (handover_ve, gain_ratio) at every corner. Gain ratio 1.00 to 1.61 (met).
    * - R4
      - An rppd and cap_cmim clamp spans 0.83 to 1.23 of nominal, more than the 15 % window.
      - Serious
      - The ramp capacitor is a PMOS gate in inversion, its current and trip level set by one bias current through rppd, so the clamp follows R x Cox.
-     - vco_peak (fclamp_mhz) at every corner, the crossings in the attempt record, and load_50ma (fsw_mhz). Block clamp 1.77 to 2.06 MHz at the corners in the sign-off run and 1.74 to 2.27 MHz at the crossings (attempt 1). In the converter 1.94 MHz at tt, 1.80 at ss_cold, 1.79 at ss_hot and 0.67 at ff_hot, where the late peak trip keeps the VCO below its clamp. Open.
+     - vco_peak (fclamp_mhz) at every corner, vco_clamp_match (30 samples) and load_50ma (fsw_mhz). Block clamp 1.76 to 2.08 MHz, 1.87 to 2.01 MHz over the samples, converter 1.75 to 2.08 MHz at 50 mA (all met).
    * - R5
      - One clock pulse both sets and clears a reset-dominant latch, and a gate race decides each cycle.
      - Serious
@@ -41,49 +41,124 @@ The plan was reviewed by reading and hand calculation before any circuit existed
      - An inductor initial current needs uic, which starts every other node at 0 V.
      - Serious
      - Every converter bench starts from the DC operating point with .ic on vout, VE, the ramp and the two latches (the state at the start of a DCM period), without uic. The inductor starts at zero current.
-     - Every converter bench. A transient fallback is flagged by signoff. Every converter bench starts from its operating point. Some runs stop later with timestep too small, listed as pending.
+     - Every converter bench. The decks start VE and the loop state per corner (R24), and every converter operating point of the sign-off run converges without the transient fallback. vco_peak and peak_delay, which start with en low, converge only by the fallback, which signoff notes.
    * - R7
      - At the floor the sense signal is about 32 mV, so comparator offset and metal resistance in the sense path decide the trip current.
      - Serious
      - Common-gate comparator inputs of 40/4 um (about 2.4 mV at 3 sigma from the kit coefficients). Kelvin taps and the layout resistance estimate wait for the layout.
-     - sense_match (30 samples). The trip-current mismatch row and the layout report are not built yet (pending).
+     - sense_match and peak_trip_match (30 samples each). Sense ratio -3.6 to 3.8 % and trip current 60.7 to 86.3 mA at 3 sigma (both met). The layout script reports 20 mOhm in pvin, 23 mOhm in sw and 3.5 Ohm in the sense path.
    * - R8
      - One 150 us converter transient may take 9 minutes, and CI may miss 30 minutes.
      - Serious
      - Loaded benches start from their steady state and run 30 to 40 us. The CPU time of each bench is recorded in the README.
-     - The CI log. Converter runs take 6 to 11 minutes at tt and about four times that at ss_cold. The loop-gain bench is outside CI.
+     - The CI log. See R14: the whole of CI took 34 min 12 s and 224 CPU minutes on 8 cores (open, pending).
    * - R9
      - The gate-charge and body-diode lines of the loss budget were too low.
      - Minor
      - Switches of 12 mm (PMOS) and 6 mm (NMOS), about 106 pC of gate charge at 3 V, drivers sized for it, non-overlap of 3 to 8 ns.
-     - load_30ma (efficiency_pct, diode_ns). Efficiency 93.5 % at tt, 92.1 % at ss_cold, 91.9 % at ss_hot and 93.0 % at ff_hot.
+     - load_30ma (efficiency_pct, diode_ns). Efficiency 92.4 % at tt, 92.3 % at ss_cold, 91.3 % at ss_hot and 92.0 % at ff_hot (met).
    * - R10
      - A 3.4 to 5.5 MOhm zero resistor loses up to 26 degrees to its own capacitance.
      - Minor
      - Amplifier GBW of 3.4 to 5.5 MHz, zero resistor of 3.6 MOhm with its capacitance counted in the amplifier's own phase margin (72 to 77 degrees).
-     - loop_gain at 50 mA. Open: neither figure is measured yet (see the pending list).0
+     - loop_gain at 50 mA. The amplifier's closed-loop pole at the new midband gain costs about 30 degrees: 12.2 to 29.7 degrees (open, pending).
    * - R11
      - A fixed zero-current offset does not track Rn and leaves long body-diode conduction at tt.
      - Minor
      - The offset is the comparator's bias current through a replica of the low-side switch, gated by ls_on.
-     - load_30ma (diode_ns, efficiency_pct). Open: neither figure is measured yet (see the pending list).1
+     - load_30ma (diode_ns) and zcd_trip. Diode time 4.1 to 32.0 ns a cycle; the zero-current rows are open (pending).
    * - R12
      - Start-up from enable with VE at its rail ratchets the inductor current while vout is low.
      - Minor
      - Soft start of the effective reference (about 100 us) and frequency foldback while vout is below about 0.35 V.
-     - startup_en (startup_vout_us, peak_il_ma). Open: neither figure is measured yet (see the pending list).2
+     - startup_en (startup_vout_us, peak_il_ma) by make long, not run this session (pending).
    * - S1
      - No transistor run enabled the converter from 0 V with the cell steady, so an IP that never starts could pass.
      - Serious
      - The bias start-up is reset by en, so every rising en restarts it. The VCO has a vout port, a minimum frequency near 16 kHz and foldback.
-     - bias_startup (third case, en rising with the supply steady) and startup_en at every corner. Bias restarts from en in under 0.7 us at every corner. The converter start-up row is at tt in CI.
+     - bias_startup (third case, en rising with the supply steady) at every corner, 0.58 to 0.77 us (met). startup_en by make long, not run this session.
    * - S2
      - CCM is never run on transistors, and the planned 0.1 A/us slope has almost no margin at 100 mA, 2.2 V and ss_hot.
      - Serious
      - Slope compensation raised to about 0.19 A/us at tt (0.16 at ss_hot).
-     - ccm_100ma at 2.2 V (ccm_vout, ccm_peak_spread) at every corner. The slope is not yet a model parameter, because the model is not built. ccm_100ma at tt and 2.2 V: 1.190 V and 1.4 % peak spread (met). Other corners by make long, not run.
+     - ccm_100ma at 2.2 V (ccm_vout, ccm_peak_spread) at tt in CI. 1.2004 V (met) and a peak spread of 22.3 % (open, pending). The slope in the block bench is 0.039 to 0.077 A/us.
    * - S3
      - Pulse bunching in SFM meets every locked row at 2 mA.
      - Serious
      - Binding project rows on period_spread_pct at 2 mA and on the 5 mA phase margin.
-     - load_2ma and loop_gain at every corner. Rows in place. Neither figure is measured yet.
+     - load_2ma at every corner and loop_gain_5ma at tt. Period spread 6.3 to 9.0 % (met), 5 mA margin 43.6 degrees (open).
+
+Review of the first converter
+-----------------------------
+
+The first converter on transistors was reviewed the same way, with its runs at hand (R13 to R24). The status is that of the sign-off run named in the README results, with the power core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R13
+     - The peak comparator left its operating point while the high side was off and needed about 95 ns after turn-on at ss_cold, against 50 ns of blanking, so the inductor peaked at 175 to 180 mA instead of the 80 mA floor.
+     - Serious
+     - Both inputs are held near pvin by pass devices from sw and the sense-FET drain and by pull-ups while the high side is off, and the floor and slope sinks run with the high side only. A clamp of o1 referenced to a replica of g keeps DCM pulses from lagging.
+     - peak_delay (delay_ns, false_trips, dcm_overshoot_ma) at every corner and load_2ma (peak_ma), with project rows. Met in the block bench at every corner: delay 11.6 to 28.5 ns, no false trip, DCM overshoot 10.5 to 17.7 mA. At 2 mA the inductor peaks at 85.5 to 91.3 mA (row 70 to 109 mA). The delay and overshoot miss at the ss, 85 C, 3.3 V crossing (Corner crossings).
+   * - R14
+     - load_30ma wrote 61 500 time points in 30 us, held near 1 ns by the undamped sw ring, and a longer maximum step or reltol=1e-3 stopped with timestep too small.
+     - Serious
+     - A damping switch (100/0.45 um NMOS and about 200 ohm of rppd) joins sw to vout while both switches are off. The stops came from regenerative comparator edges reached on long steps, so the converter decks use a 2 ns maximum step, checked against 1 ns (Design failures, converter benches).
+     - Every converter bench, time points and run seconds in the README. The damping holds sw at vout between pulses. A converter run writes about 4000 time points a microsecond at the 2 MHz clamp, and the whole of CI took 34 min 12 s and 224 CPU minutes on 8 cores, against 30 minutes and 200 CPU minutes. Open (pending).
+   * - R15
+     - The loop-gain bench sat outside CI, and the type-II values gave an estimated 44 to 49 degrees at 50 mA.
+     - Serious
+     - loop_gain (50 mA, tones at 40 to 160 kHz, 25 us window) runs at every corner and loop_gain_5ma (10 to 40 kHz, 100 us) at tt. The repaired threshold has about a fifth of the old modulator gain, so the network is retuned to a midband gain of 30 (15 kOhm divider units, Rz 1.8 MOhm, Cz 6.8 pF, Cp 0.22 pF) instead of the review's 1.8 MOhm, 28 pF and 0.3 pF over 300 kOhm, which would cross near 13 kHz.
+     - loop_gain (phase_margin_deg) and loop_gain_5ma (phase_margin_5ma_deg). Not met: 28.1 degrees at tt (71.9 kHz), 12.2 at ss_hot, 29.7 at ff_hot, and no figure at ss_cold, where the run stops with timestep too small; 43.6 degrees at 5 mA and tt. The amplifier's own closed-loop pole at a noise gain of 31 was left out of the estimate (Attempts at the phase margin at 50 mA). Open (pending).
+   * - R16
+     - The foldback sink stole current from the spill mirror's input, so the peak threshold rose while vout was low (an estimated 380 mA first pulse).
+     - Serious
+     - The foldback current is returned into the charging node only, and the spill output is cut while more than half of the foldback current flows.
+     - startup_en (startup_vout_us, peak_il_ma) by make long. Not run this session; the start-up rows are in pending.
+   * - R17
+     - The floor followed the beta-multiplier current, an estimated 62 mA at ss_cold and 107 mA at ff_hot.
+     - Serious
+     - The floor reference is a gate-source voltage over rppd, copied forty times, and the block benches take their bias from the bias cell.
+     - vco_peak (floor_ma) and bias_startup (ib_ua), with project rows at every corner. Met at every corner: floor 74.0 to 89.2 mA, bias current 1.56 to 2.77 uA. The floor misses at two crossings (95.1 and 67.9 mA), because it follows the passive corner.
+   * - R18
+     - The zero-current comparator's 4/1 um inputs had about 12 mV of offset at 3 sigma against a 5.6 mV signal.
+     - Serious
+     - 48/4 um inputs and 6/6 um mirrors, with the input and reference branches kept on and cmp precharged to the trip level.
+     - zcd_trip (trip_ma, delay_ns) at every corner and zcd_trip_match (30 samples). The mismatch row misses by 0.4 mA (3 sigma -10.4 to 9.4 mA at tt), the trip current at ss_cold (-12.3 mA) and the delay at every corner (28.4 to 35.9 ns). Open (pending).
+   * - R19
+     - The 10 fF solver shunt on every node added to the cells' own estimates and moved the blanking at ss_hot from 58.7 to 64.7 ns.
+     - Minor
+     - Every net has one estimate in its cell. The shunt stays as the solver's, with its written reason, because the converter transients stop without it or with 3 fF. The blanking resistor is 110 um.
+     - pwm_logic (blank_ns) at every corner, with the shunt. 47.5 to 61.1 ns, so the row misses at ss_hot by 1.1 ns with the shunt. Open (pending).
+   * - R20
+     - sw fell to -1.75 V at each high-side turn-off with no pin inductance on the board, and the gates already sat at the 3.3 V limit at 3.3 V.
+     - Serious
+     - 1 nH in each of pvin, pgnd and sw on the board. The converter benches print the largest gate voltage of the switches and of the devices on sw (pass gates, replica, damping switch). The high side turns off through a quarter of its old pull-up.
+     - load_50ma (gate_max_v), project row at 3.3 V. 3.1 to 3.2 V at ss_cold and ss_hot, 4.32 V at tt and 4.68 V at ff_hot, set by the dead-time drop of sw added to pvin (5.7 V with the old turn-off). Open (pending).
+   * - R21
+     - With en tied to avin the latches were never reset while the supply rose.
+     - Serious
+     - The bias cell has a ready output that holds the PWM latches reset until the bias current is near its value and the supply high enough.
+     - bias_startup (ready_us, ready_early), fast and slow ramps with en tied to the supply. Met at every corner: ready rises 1.8 to 3.3 us after the fast ramp and the enable edge and 11.1 to 32.8 us into the 100 us ramp, never before the bias outputs are within 10 %.
+   * - R22
+     - iq_ua counted only avin, not what the peak comparator draws from pvin and sw.
+     - Minor
+     - The controller current is the larger of what avin supplies and what returns through agnd.
+     - load_2ma and load_30ma (iq_ua). Met: 60.4 uA at 2 mA and tt (row 130 uA), 47.9 to 77.5 uA over the corners.
+   * - R23
+     - A stray log file at the root, stray characters after three status cells here, no title line in ea_offset, and no ss_cold column in the README.
+     - Minor
+     - All removed or added.
+     - Met.
+   * - R24
+     - Every deck started VE from one guessed value, and the output drifted by 25 mV over a 45 us window.
+     - Serious
+     - Each deck starts VE from the value that its load settles to at the corner, chosen by alterparam from the supply and temperature, and prints the drift of the cycle-averaged output across its window.
+     - load_2ma, load_30ma and load_50ma (drift_mv), project rows of 3.6 mV. Met at every corner after the windows of load_30ma and load_50ma were moved to start at 6 us: drift -0.9 to 0.5 mV at 2 mA, -0.9 to 3.3 mV at 30 mA, -2.5 to 1.8 mV at 50 mA.

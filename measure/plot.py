@@ -29,7 +29,7 @@ def plot(folder, target, span=4e-6):
     axes[2].plot(micro, columns["v(sw)"][shown])
     axes[2].set_ylabel("sw (V)")
     axes[2].set_xlabel("time (us)")
-    axes[0].set_title(f"{files[0].parent.name}, schematic")
+    axes[0].set_title(f"{files[0].parent.name}, blocks from their schematics, power core extracted")
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 

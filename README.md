@@ -15,7 +15,7 @@ Appvane is a 1.2 V synchronous buck converter IP on IHP SG13G2 for a wearable he
         |                                                  floor + spill - slope                  6 mm NMOS  |
         |                                           zc--[ zcd_comp ]--------------- sw, pgnd ----------------+
         |                                                 replica offset
-   [ bias ] -- ib_ea, ib_vco, ib_pk, ib_zc (2 uA sinks), beta multiplier with start-up, en
+   [ bias ] -- ib_ea, ib_vco, ib_pk, ib_zc (2 uA sinks), ready, beta multiplier with start-up, en
 ```
 
 ## Ports
@@ -30,51 +30,85 @@ Appvane is a 1.2 V synchronous buck converter IP on IHP SG13G2 for a wearable he
 | vref | input | 0.6 V reference from the testbench, fed through 10 kOhm |
 | en | input | Enable at avin levels; low turns every block off |
 
-The top level `cells/buck.spice` only wires the eight leaf cells (bias, error_amp, vco, peak_comp, zcd_comp, pwm_logic, driver, power_core). Besides the ports of the plan, the vco has a vout input (foldback), a set output and a spill current output, and peak_comp takes that spill current in place of VE, so that the handover between SFM and PWM comes from one VE-to-current stage.
+The top level `cells/buck.spice` only wires the eight leaf cells (bias, error_amp, vco, peak_comp, zcd_comp, pwm_logic, driver, power_core). Besides the ports of the plan, the vco has a vout input (foldback), a set output and a spill current output, and peak_comp takes that spill current in place of VE, so that the handover between SFM and PWM comes from one VE-to-current stage. peak_comp also takes pvin, sw and gp, because it holds its inputs near pvin while the high side is off, the bias cell has a ready output that holds the PWM latches reset until the bias is up, and the driver takes vout for the damping switch that joins sw to vout while both switches are off in DCM.
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet), from the full sign-off run of `signoff/appvane.toml` (`signoff run` in `.ci/run`, on a clean clone at the end of the session). Block figures marked *block* come from the block benches run while the blocks were designed (`signoff sim` at each corner). Rows not met are in `signoff/pending` with their figures.
+Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only). The figures come from the sign-off run of `signoff/appvane.toml` by the last `.ci/run` of the session, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list) for the models configuration and SIGNOFF PASS for the power core. An earlier `.ci/run` gave the same figures for every bench that did not change between the two, and `signoff sim` runs of load_30ma, load_50ma and load_step gave those of the last run. The board has 1 nH in each of pvin, pgnd and sw. Rows not met are in `signoff/pending` with their figures and reasons.
 
-| Row | Limit | tt | ss_hot | ff_hot | Status |
-|---|---|---|---|---|---|
-| regulates_typical, vout at 30 mA (V) | 1.164 to 1.236 | 1.2119 | | | met |
-| regulates, vout at 30 mA (V) | 1.164 to 1.236 | 1.2119 | 1.2102 | 1.2131 | met (1.2021 at ss_cold) |
-| efficiency_30ma (%) | 82 min | 93.5 | 91.9 | 93.0 | met (92.1 at ss_cold) |
-| efficiency_30ma_typical, stretch (%) | 90 min | 93.5 | | | met at tt |
-| vout_50ma (V) | 1.164 to 1.236 | 1.2006 | 1.1886 | 1.2141 | met (1.1955 at ss_cold) |
-| ripple_50ma (mV) | 10 max | 6.4 | 10.2 | 19.4 | not met (7.2 at ss_cold) |
-| fsw_50ma (MHz) | 1.7 to 2.3 | 1.94 | 1.79 | 0.67 | not met at ff_hot (1.80 at ss_cold) |
-| vout_2ma, ripple_2ma, fsw_2ma, iq_controller, period_spread_2ma | | no figure | no figure | no figure | fewer than three cycles in the window; ss_cold gives 1.2044 V, 16.4 mV, 37.4 kHz, 3.2 % |
-| step_undershoot, step_recovery | | no figure | no figure | no figure | two cycles before the step |
-| loop_phase_margin, 50 and 5 mA | 45 deg min | | | | bench outside CI, not run to its end |
-| sense_ratio_spread, 30 samples (%) | -5 to 5 | -3.5 to 2.8 (3 sigma) | | | met |
-| ea_offset_spread, 30 samples (mV) | -10 to 10 | -4.3 to 3.5 (3 sigma) | | | met |
-| bias_startup, fast ramp / slow ramp / en (us) | 20 max | 0.39 / 0.02 / 0.63 | 0.48 / 0.02 / 0.68 | 0.25 / 0.02 / 0.52 | met (0.50 / 0.02 / 0.68 at ss_cold) |
-| shutdown_current at 85 C, stretch (uA) | 1 max | 0.061 | | | met at tt |
-| vco_clamp, block bench (MHz) | 1.7 to 2.3 | 1.940 | 1.765 | 2.062 | met (1.827 at ss_cold) |
-| peak_floor, block bench (mA) | 70 to 95 | 82.0 | 80.1 | 81.3 | met (80.2 at ss_cold) |
-| handover_gain_ratio, block bench | 0.5 to 2 | 4.93 | 4.67 | 3.47 | not met (4.96 at ss_cold) |
-| ccm_vout at 100 mA and 2.2 V (V) | 1.164 to 1.236 | 1.1902 | | | met at tt (other corners by make long) |
-| ccm_peak_spread at 100 mA and 2.2 V (%) | 5 max | 1.4 | | | met at tt |
-| startup_regulation, startup_peak_current | 140 us, 300 mA | stopped at 42.6 us | | | open |
-| pwm_logic_sequences, failures | 0 | 0 | 0 | 0 | met (0 at ss_cold too) |
-| pwm_blanking (ns) | 40 to 60 | 54.6 | 64.7 | 51.0 | not met at ss_hot (with the 10 fF node shunt of the sign-off runs) |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| regulates_typical, vout at 30 mA (V) | 1.164 to 1.236 | 1.1995 | | | | met |
+| regulates, vout at 30 mA (V) | 1.164 to 1.236 | 1.1995 | 1.2007 | 1.1984 | 1.1988 | met |
+| efficiency_30ma (%) | 82 min | 92.35 | 92.27 | 91.31 | 92.01 | met |
+| efficiency_30ma_typical, stretch (%) | 90 min | 92.35 | | | | met |
+| vout_2ma (V) | 1.164 to 1.236 | 1.1992 | 1.1991 | 1.1991 | 1.1986 | met |
+| ripple_2ma (mV) | 25 max | 3.63 | 4.00 | 4.60 | 3.22 | met |
+| fsw_2ma (kHz) | 500 max | 153.7 | 134.0 | 125.8 | 188.1 | met |
+| iq_controller at 2 mA (uA) | 130 max | 60.4 | 47.9 | 55.2 | 77.5 | met (row at tt) |
+| period_spread_2ma (%) | 20 max | 6.7 | 9.0 | 6.3 | 7.6 | met |
+| peak_2ma (mA) | 70 to 109 | 91.3 | 88.1 | 87.0 | 85.5 | met |
+| vout_50ma (V) | 1.164 to 1.236 | 1.2000 | 1.2015 | 1.2011 | 1.1994 | met |
+| ripple_50ma (mV) | 10 max | 4.91 | 4.81 | 6.17 | 5.23 | met |
+| fsw_50ma (MHz) | 1.7 to 2.3 | 1.940 | 1.804 | 1.754 | 2.082 | met |
+| window drift at 2, 30 and 50 mA (mV) | -3.6 to 3.6 | -0.5, 0.0, -0.1 | 0.5, 3.3, -1.5 | -0.9, 3.1, 1.8 | -0.5, -0.9, -2.5 | met |
+| gate_voltage at 50 mA (V) | 3.3 max | 4.32 | 3.23 | 3.08 | 4.68 | not met at tt and ff_hot |
+| step_undershoot, 5 to 50 mA (mV) | 40 max | 33.9 | 35.0 | 42.3 | 34.6 | not met at ss_hot |
+| step_recovery (us) | 30 max | 11.4 | 12.1 | 15.8 | 10.6 | met |
+| loop_phase_margin at 50 mA (deg) | 45 min | 28.1 | no figure | 12.2 | 29.7 | not met; ss_cold stops with timestep too small |
+| loop_phase_margin_5ma (deg) | 45 min | 43.6 | | | | not met (row at tt) |
+| ccm_vout at 100 mA and 2.2 V (V) | 1.164 to 1.236 | 1.2004 | | | | met (row at tt) |
+| ccm_peak_spread at 100 mA and 2.2 V (%) | 5 max | 22.3 | | | | not met (row at tt) |
+| bias_startup, fast ramp / slow ramp / en (us) | 20 max | 0.45 / 0.02 / 0.70 | 0.58 / 0.02 / 0.77 | 0.55 / 0.02 / 0.76 | 0.28 / 0.02 / 0.58 | met |
+| bias_current (uA) | 1.4 to 3.0 | 2.07 | 1.56 | 2.00 | 2.77 | met |
+| bias_ready_early | 0 | 0 | 0 | 0 | 0 | met |
+| shutdown_current at 85 C, stretch (uA) | 1 max | 0.058 | 0.015 | 0.015 | 0.41 | met |
+| sense_ratio_spread, 30 samples (%) | -5 to 5 | -3.6 to 3.8 (3 sigma) | | | | met |
+| ea_offset_spread, 30 samples (mV) | -10 to 10 | -4.7 to 3.8 (3 sigma) | | | | met |
+| peak_trip_spread, 30 samples (mA) | 60 to 105 | 60.7 to 86.3 (3 sigma) | | | | met |
+| vco_clamp_spread, 30 samples (MHz) | 1.7 to 2.3 | 1.875 to 2.012 | | | | met |
+| zcd_trip_spread, 30 samples (mA) | -10 to 15 | -10.4 to 9.4 (3 sigma) | | | | not met |
+| vco_clamp, block (MHz) | 1.7 to 2.3 | 1.942 | 1.804 | 1.763 | 2.082 | met |
+| peak_floor, block (mA) | 70 to 95 | 82.0 | 75.6 | 74.0 | 89.2 | met |
+| handover_gain_ratio, block | 0.5 to 2 | 1.30 | 1.00 | 1.22 | 1.61 | met |
+| peak_delay, block (ns) | 30 max | 11.6 | 23.8 | 28.5 | 21.4 | met |
+| peak_false_trip, block | 0 | 0 | 0 | 0 | 0 | met |
+| peak_dcm_overshoot, block (mA) | 20 max | 17.7 | 14.6 | 15.5 | 10.5 | met |
+| zcd_trip_current, block (mA) | -10 to 15 | -1.5 | -12.3 | -5.8 | 6.5 | not met at ss_cold |
+| zcd_delay, block (ns) | 20 max | 30.4 | 35.9 | 31.6 | 28.4 | not met |
+| pwm_logic_sequences, failures | 0 | 0 | 0 | 0 | 0 | met |
+| pwm_blanking (ns) | 40 to 60 | 51.0 | 53.3 | 61.1 | 47.5 | not met at ss_hot |
+| model_efficiency_1ma, model_agreement | | | | | | the model is not built |
 
-The SFM-to-PWM handover shows in the switching frequency: 0.57 MHz at 30 mA and 1.94 MHz at 50 mA at tt, where the VCO is clamped. The 2 mA figure in kHz is not yet measured, because the late peak trip makes each pulse carry about 48 nC, so the converter switches near 40 kHz and too few cycles fall in the window.
+The SFM-to-PWM handover shows in the switching frequency: 126 to 188 kHz at 2 mA and 1.75 to 2.08 MHz at 50 mA, where the VCO is clamped. With the repaired peak comparator a pulse at the floor carries about 12 nC, so 30 mA already runs at the clamp (1.79 to 2.08 MHz). The planted faults set_dominant_latch and floor_mirror_slip are caught. zcd_replica_width can catch nothing while zcd_trip_current misses at ss_cold, and it is listed in pending.
 
-| Bench | Converter time | CPU time at tt | Note |
-|---|---|---|---|
-| load_2ma | 100 us | 373 s | about 1350 s at ss_cold |
-| load_30ma | 30 us | 383 s | |
-| load_50ma | 30 us | 688 s | |
-| load_step | 40 us | 545 s | |
-| loop_gain | 2 x 70 us | not finished | outside CI (make long) |
-| startup_en | 150 us | not finished | |
+The power core in its own configuration (`signoff/power_core.toml`) passes: no DRC error, an LVS match, the sense ratio on the extracted core at every corner, and the broken sense-finger gate contact caught by LVS. The core measures 132.8 by 174.0 um. Its extraction adds 4.4 pF on sw (2.7 pF of it to pvin), 1.4 pF on gp, 0.67 pF on gn and 49 fF on sns. At 30 mA and tt (load_30ma, `signoff sim` with and without `--schematic`), the extracted core gives an efficiency of 92.35 % against 91.43 % with the core's schematic, which carries only its junctions, a diode time of 5.14 against 4.93 ns a cycle, and a worst gate voltage of 4.42 against 4.17 V. We have not traced why the efficiency rises with the extracted capacitance.
+
+![Power core layout](doc/power_core_layout.png)
 
 ![load_30ma at tt](doc/load_30ma_tt.png)
 
-The plot (from the tt run of load_30ma above, schematic) shows the main open issue. The peak comparator does not settle within the 50 ns of blanking, so the inductor peaks near 180 mA instead of the planned 100 mA near the clamp, and the converter switches at 0.57 MHz at 30 mA. The DCM ringing of sw after the zero-current trip is not damped.
+The plot shows the last 4 us of load_30ma at tt (the `signoff sim` run of the results). The converter runs at the 2 MHz clamp with pulses near 100 mA, and between pulses the damping switch holds sw at vout.
+
+The table gives each bench's time points (ngspice's data rows) and the wall seconds of its run on one core, from the last `.ci/run` of the session, in which signoff ran eight runs at a time on 8 cores. The whole `.ci/run` took 34 min 12 s and 224 CPU minutes (user and system time), against the aim of 30 minutes and 200 CPU minutes, so it is listed in pending.
+
+| Bench | Converter time | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| load_2ma | 60 us | 46 487 rows, 302 s | 45 782, 305 s | 43 856, 278 s | 48 263, 334 s |
+| load_30ma | 16 us | 63 125, 610 s | 60 172, 573 s | 55 703, 521 s | 61 859, 591 s |
+| load_50ma | 14 us | 55 661, 535 s | 48 718, 453 s | 44 753, 425 s | 54 201, 523 s |
+| load_step | 31 us | 84 969, 767 s | 76 422, 665 s | 67 776, 592 s | 83 871, 764 s |
+| loop_gain | 27 us | 107 499, 1021 s | stops at 1.6 us (4 250, 54 s) | 87 995, 792 s | 104 880, 953 s |
+| loop_gain_5ma | 55 us | 66 799, 495 s | | | |
+| ccm_100ma, 2.2 V | 12 us | 39 024, 358 s | | | |
+| shutdown | 4 us | 408, 5 s | 408, 5 s | 408, 4 s | 408, 6 s |
+| vco_peak | 2 runs | 11 454, 52 s | 11 000, 137 s | 10 292, 45 s | 11 806, 50 s |
+| peak_delay | 2 runs | 6 627, 18 s | 6 381, 37 s | 6 136, 16 s | 6 782, 16 s |
+| zcd_trip | 7.6 us | 9 414, 18 s | 9 853, 28 s | 9 373, 17 s | 9 007, 16 s |
+| bias_startup | 3 runs | 10 368, 18 s | 10 356, 17 s | 10 323, 16 s | 10 352, 18 s |
+| pwm_logic | 2 us | 21 380, 17 s | 21 127, 17 s | 20 938, 16 s | 21 395, 18 s |
+
+The 30-sample mismatch benches at tt took 8 s (sense_match), 52 s (ea_offset), 123 s (peak_trip_match), 237 s (zcd_trip_match) and 470 s (vco_clamp_match) in all. A converter run writes about 4000 time points a microsecond at the 2 MHz clamp and about 800 at 2 mA, at roughly 10 ms a point.
 
 ## Using it
 
@@ -83,9 +117,12 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | Command | What it does |
 |---|---|
 | `make sim` | Runs load_30ma at the typical corner and writes `doc/load_30ma_tt.png` (vout, inductor current and sw) |
-| `make test` | Runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | Draws the power-stage core from the kit's PCells into `build/layout/power_core.gds` and extracts it (Magic, capacitance only) into `build/layout/power_core.spice` |
+| `make test` | Runs the measurement tests (pytest), `make layout`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make long` | Runs what CI holds at tt only, or not at all, at every corner: loop_gain_5ma, ccm_100ma and startup_en (`benches/long.toml`) |
+| `make crossings` | Runs one bench a block at the five crossings of the specification ranges (`benches/crossings.toml`), as recorded in `doc/crossings.md` |
 
-`.ci/run` installs make, rsync and a Python virtual environment with numpy, scipy, matplotlib and pytest, and calls `make test`.
+`.ci/run` installs make, rsync and a Python virtual environment with numpy, scipy, matplotlib and pytest, checks that ngspice, signoff, KLayout and Magic are on the path, and calls `make test`.
 
 ## Layout of the repository
 
@@ -94,6 +131,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | cells/ | One SPICE subcircuit a block, and the top level buck |
 | benches/ | ngspice decks, one a figure group; `board.inc` holds the cell, input capacitor, reference and output filter shared by the converter decks |
 | measure/ | Python measurements called by the benches' post step (efficiency, frequency, ripple, step response, loop gain, start-up) |
+| layout/ | KLayout Python scripts of the power-stage core: the drawing, the extraction and the snapshot in `doc/power_core_layout.png` |
 | tests/ | pytest tests of the measurements on synthetic waveforms (`tests/cases/`) and the planted fault patches (`tests/faults/`) |
-| signoff/ | The models configuration, the locked limits and the pending list |
+| signoff/ | The models configuration, the power core's analog configuration, the locked limits and the pending list |
 | doc/ | Design review table, design failures and the recorded attempts |

@@ -33,6 +33,10 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 - **Operating point lost after reset.** The decks choose VE for the corner with alterparam and reset. After reset ngspice solves with SPARSE, whose operating point failed at ss_cold for every VE tried but 1.3 V, and the transient fallback then started the converter from 0 V. The decks select KLU again after reset. KLU still failed at ss_cold with VE at 0.99 V (load_30ma), while 1.1 to 1.3 V converged, so VE itself starts no lower than 1.1 V and the loop's state is set on Cz (node nz), which VE follows within a few hundred nanoseconds.
 - **Switch gates over their limit with 1 nH pins.** With 1 nH in each of pvin, pgnd and sw, the high side's 2 ns turn-off rang sw to -2.35 V and pvin to 3.77 V at tt, so the high side's gate saw 5.7 V to its drain. A quarter of the final pull-up (60 um) slows the turn-off, and sw now dips to -1.28 V (gate to drain 3.8 V). What is left is the body-diode and third-quadrant drop of the low side during dead time, added to pvin.
 - **Loop crossover fell with the new modulator.** The repaired threshold gives 55 to 65 mA/V of output current per volt of VE at the handover, about a fifth of the first converter's, so the type-II values of the review (1.8 MOhm, 28 pF, 0.3 pF over a 300 kOhm divider half) would cross near 13 kHz at 50 mA, too low for the load-step rows. The divider units are now 15 kOhm (10 uA from vout), for a midband gain of 30 with the same 1.8 MOhm, and Cz and Cp are 6.8 pF and 0.22 pF.
+- **Loop margin far below 45 degrees.** loop_gain gives 28.1 degrees at tt (crossover 71.9 kHz) and 12.2 at ss_hot. The estimate behind the retune left out the error amplifier's own closed loop: at a noise gain of about 31 its pole falls near 110 to 180 kHz. This is open, with its attempts recorded.
+- **loop_gain stops at ss_cold.** The 50 mA tone run stops with timestep too small at 1.6 us at ss_cold, with the 2 ns step and the 10 fF shunt that carry every other converter run through. This is open.
+- **Operating point erratic with VE at ss_cold.** With KLU the operating point at ss_cold converged for VE of 1.1 to 1.3 V and 1.55 to 1.62 V, and failed at 0.99, 1.4 and 1.57 V, in decks that differ only in VE. The decks keep values that converge (load_30ma starts VE at 1.2 V there, with the loop state on Cz), and every converter run of the sign-off run starts from a converged operating point. The cause is not found.
+- **Subharmonic at 100 mA.** ccm_100ma at 2.2 V and tt gives a cycle-to-cycle peak spread of 22.3 %. The slope compensation of the repaired threshold is 0.039 to 0.077 A/us in the block bench, against about 0.1 A/us planned. This is open.
 - **Efficiency above 100 %.** At 30 mA the first figure was 102 %, because the output power was taken from the load current, and the output capacitor was discharging during the window. The output power is now the output voltage times the inductor current.
 
 ## pwm_logic
