@@ -90,7 +90,7 @@ The power core in its own configuration (`signoff/power_core.toml`) passes: no D
 
 The plot shows the last 4 us of load_30ma at tt (the `signoff sim` run of the results). The converter runs at the 2 MHz clamp with pulses near 100 mA, and between pulses the damping switch holds sw at vout.
 
-The table gives each bench's time points (ngspice's data rows) and the wall seconds of its run on one core, from the last `.ci/run` of the session, in which signoff ran eight runs at a time on 8 cores. The whole `.ci/run` took 34 min 12 s and 224 CPU minutes (user and system time), against the aim of 30 minutes and 200 CPU minutes, so it is listed in pending.
+The table gives each bench's time points (ngspice's data rows) and the wall seconds of its run on one core, from the last `.ci/run` of the session, in which signoff ran eight runs at a time on 8 cores. That `.ci/run` took 34 min 12 s and 224 CPU minutes (user and system time) while two other runs shared the cores. A second `.ci/run` of the final commit on the idle machine took 29 min 30 s and 199 CPU minutes, just inside the aim of 30 minutes and 200 CPU minutes, so a 2-core machine needs about 100 minutes of the 120 that CI allows.
 
 | Bench | Converter time | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|

@@ -21,7 +21,7 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 ## peak_comp
 
 - **Threshold stuck at the floor for 0.1 V of VE after the clamp.** The rectifier node collapsed and its 0.8 pF mirror gate recovered slowly. The diode and the x10 mirror are now 1 um long.
-- **False trip at the end of blanking (converter, tt).** With the comparator's sinks switched off during blanking, the comparator woke at the end of blanking in a tripped state, so every cycle ran for the minimum on-time (about 53 ns) with inductor peaks near 54 mA, under the 80 mA floor. The sinks and the gain stage now run whenever en is high, and only rst is gated by blank. Cycles then alternate between a short and a long on-time (about 53 ns and 215 ns), with peaks near 175 mA. The comparator still does not settle within the 50 ns of blanking after the high side turns on, and this was open in the first converter. The inputs are now held near pvin through pass devices and pull-ups across the off-time, and the floor and slope sinks run with the high side only, so the delay at 10 mV overdrive is 15 to 19 ns in peak_delay.
+- **False trip at the end of blanking (converter, tt).** With the comparator's sinks switched off during blanking, the comparator woke at the end of blanking in a tripped state, so every cycle ran for the minimum on-time (about 53 ns) with inductor peaks near 54 mA, under the 80 mA floor. The sinks and the gain stage now run whenever en is high, and only rst is gated by blank. Cycles then alternate between a short and a long on-time (about 53 ns and 215 ns), with peaks near 175 mA. The comparator still does not settle within the 50 ns of blanking after the high side turns on, and this was open in the first converter. The inputs are now held near pvin through pass devices and pull-ups across the off-time, and the floor and slope sinks run with the high side only, so the delay at 10 mV overdrive is 11.6 to 28.5 ns in peak_delay in the sign-off run.
 - **Late trip in DCM pulses.** The comparator tripped 34 to 69 mA above its static trip in a DCM pulse (peak_delay, dcm_overshoot_ma), while its delay at 10 mV overdrive was only 15 to 25 ns. At zero current the sense difference is about -34 mV, so o1 rails about 0.7 V above g, and the 2 uA gain stage slews o2 slowly. More branch current while the high side is on and a resistive tie from o1 to g were rejected (false trips, or a moved static trip). A clamp of o1 referenced to a replica of g, with a 6 uA gain stage, brings it to 10.5 to 17.7 mA.
 - **False trip after turn-on at ff_hot.** With the larger gain stage, rst rose 25 ns after turn-on at -10 mV overdrive. The release of the hold switch kicked o1 57 mV below g. A half-size dummy driven by the inverse of pgc halves the kick; a full-size one pushed the ss_hot delay to 32.6 ns.
 - **peak_delay stalls at the ss corners.** With the sign-off options the block bench stopped with timestep too small at bat at ss_cold and ss_hot, on the forced switch current meeting the sharp dead-time edge, with the old cell as well. The bench has a 100 pF and 10 ohm snubber on sw; 20 pF still stalled at ss_cold. The converter benches have no snubber.
