@@ -17,29 +17,10 @@ vsense out sense 0
 rload load 0 12
 
 * STARTING STATE
-* The loop starts where it settles at this load and corner (the ccm_100ma runs of the README), so
-* that the window opens in steady state. The corner is told apart by its supply and
-* temperature. The state sits on Cz (node nz), and VE itself starts no lower than 1.1 V,
-* because below it the operating point failed at ss_cold.
-.param ve_start=1.9
-.param ve_op={max(ve_start, 1.1)}
-.csparam supply={vdd}
-.ic v(out)=1.2 v(xdut.ve)={ve_op} v(xdut.xamp.nz)={ve_start} v(xdut.ramp)=0 v(xdut.xvco.q)=0 v(xdut.xlogic.hs)=0 v(xdut.xlogic.ls)=0
+.param ve_tt=1.96 ve_ss_cold=1.96 ve_ss_hot=1.96 ve_ff_hot=1.96
+.include start.inc
 
 .control
-let celsius = $temp
-if supply > 3.15
-  alterparam ve_start=1.9
-end
-if supply < 2.5
-  if celsius < 27
-    alterparam ve_start=1.9
-  else
-    alterparam ve_start=1.9
-  end
-end
-reset
-option klu
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.gp) v(xdut.gn) v(sw) v(pvin) v(pgnd) v(bat) i(vpvin) i(vavin) i(vagnd) i(lout) v(xdut.xpeak.pg) v(xdut.xzero.rg) v(xdut.xdriver.dg) v(xdut.ve)

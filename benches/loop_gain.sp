@@ -16,41 +16,22 @@ ren ensrc en 1k
 rload load 0 24
 
 * INJECTION
-* Four tones on a 40 kHz grid around the 65 kHz crossover, so the 25 us after the settle hold
+* Four tones on a 50 kHz grid around the 65 kHz crossover, so the 20 us after the settle hold
 * whole periods of each. Phases are spread to keep the summed peak near twice one tone.
-vtone40k inj1 out sin(0 2m 40k 0 0 0)
-vtone80k inj2 inj1 sin(0 2m 80k 0 0 90)
-vtone120k inj3 inj2 sin(0 2m 120k 0 0 200)
-vtone160k sense inj3 sin(0 2m 160k 0 0 310)
+vtone50k inj1 out sin(0 2m 50k 0 0 0)
+vtone100k inj2 inj1 sin(0 2m 100k 0 0 90)
+vtone150k inj3 inj2 sin(0 2m 150k 0 0 200)
+vtone200k sense inj3 sin(0 2m 200k 0 0 310)
 
 * STARTING STATE
-* The loop starts where it settles at this load and corner (the load_50ma runs of the README), so
-* that the window opens in steady state. The corner is told apart by its supply and
-* temperature. The state sits on Cz (node nz), and VE itself starts no lower than 1.1 V,
-* because below it the operating point failed at ss_cold.
-.param ve_start=1.57
-.param ve_op={max(ve_start, 1.1)}
-.csparam supply={vdd}
-.ic v(out)=1.2 v(xdut.ve)={ve_op} v(xdut.xamp.nz)={ve_start} v(xdut.ramp)=0 v(xdut.xvco.q)=0 v(xdut.xlogic.hs)=0 v(xdut.xlogic.ls)=0
+.param ve_tt=1.486 ve_ss_cold=1.484 ve_ss_hot=1.651 ve_ff_hot=1.549
+.include start.inc
 
 .control
-let celsius = $temp
-if supply > 3.15
-  alterparam ve_start=1.68
-end
-if supply < 2.5
-  if celsius < 27
-    alterparam ve_start=1.62
-  else
-    alterparam ve_start=1.72
-  end
-end
-reset
-option klu
 set wr_singlescale
 set wr_vecnames
 save v(out) v(sense)
-tran 2n 27u 0 2n
+tran 2n 22u 0 2n
 wrdata wave.txt v(out) v(sense)
 .endc
 .end

@@ -24,29 +24,10 @@ vtone60k inj3 inj2 sin(0 2m 60k 0 0 200)
 vtone80k sense inj3 sin(0 2m 80k 0 0 310)
 
 * STARTING STATE
-* The loop starts where it settles at this load and corner (the loop_gain_5ma runs of the README), so
-* that the window opens in steady state. The corner is told apart by its supply and
-* temperature. The state sits on Cz (node nz), and VE itself starts no lower than 1.1 V,
-* because below it the operating point failed at ss_cold.
-.param ve_start=0.88
-.param ve_op={max(ve_start, 1.1)}
-.csparam supply={vdd}
-.ic v(out)=1.2 v(xdut.ve)={ve_op} v(xdut.xamp.nz)={ve_start} v(xdut.ramp)=0 v(xdut.xvco.q)=0 v(xdut.xlogic.hs)=0 v(xdut.xlogic.ls)=0
+.param ve_tt=0.88 ve_ss_cold=0.86 ve_ss_hot=0.87 ve_ff_hot=0.86
+.include start.inc
 
 .control
-let celsius = $temp
-if supply > 3.15
-  alterparam ve_start=0.86
-end
-if supply < 2.5
-  if celsius < 27
-    alterparam ve_start=0.86
-  else
-    alterparam ve_start=0.87
-  end
-end
-reset
-option klu
 set wr_singlescale
 set wr_vecnames
 save v(out) v(sense)

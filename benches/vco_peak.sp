@@ -73,11 +73,11 @@ let fclamp = 2/(tc2-tc1)
 let fclamp_mhz = fclamp/1e6
 echo "fclamp_mhz = $&fclamp_mhz"
 meas tran tsc when v(set)=1 rise=1 td=$&tc1
-let tq = tsc+50n
+let tq = tsc+300n
 meas tran isa find i(vsns) at=$&tq
-let tq = tsc+250n
+let tq = tsc+400n
 meas tran isb find i(vsns) at=$&tq
-let slope_a_per_us = (isa-isb)*1000/0.2
+let slope_a_per_us = (isa-isb)*1000/0.1
 echo "slope_a_per_us = $&slope_a_per_us"
 
 * handover where the spill reaches 0.5 uA, mean of the rising and falling sweeps
@@ -128,6 +128,39 @@ let gain_above_ma_per_v = gain_above*1e3
 echo "gain_below_ma_per_v = $&gain_below_ma_per_v"
 echo "gain_above_ma_per_v = $&gain_above_ma_per_v"
 echo "gain_ratio = $&gain_ratio"
+
+* third run, threshold at the clamp against VE, early in the on-time and at the 2.2 V turn-off
+alterparam sweep=0
+alterparam vh=1.9
+alterparam dve=0.1
+reset
+tran 1n 9.3u 0 5n
+let tl = vector(4)
+let tl[0] = 3.6u
+let tl[1] = 5.05u
+let tl[2] = 6.5u
+let tl[3] = 7.95u
+let early = vector(4)
+let late = vector(4)
+let m = 0
+while m < 4
+  let tm = tl[m]+0.4u
+  meas tran ta when v(clk)=1 rise=1 td=$&tm
+  meas tran ts when v(set)=1 rise=1 td=$&ta
+  let tq = ts+30n
+  meas tran ie find i(vsns) at=$&tq
+  let tq = ts+280n
+  meas tran il find i(vsns) at=$&tq
+  meas tran vek find v(ve) at=$&tq
+  let ek = ie*1e6
+  let lk = il*1e6
+  let early[m] = ek
+  let late[m] = lk
+  echo "clamp level $&m ve $&vek early $&ek late $&lk"
+  let m = m+1
+end
+let clamp_gain_ma_per_v = (early[2]-early[1])/0.2
+echo "clamp_gain_ma_per_v = $&clamp_gain_ma_per_v"
 .endc
 
 .end

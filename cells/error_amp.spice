@@ -6,7 +6,7 @@ xmnen enb en agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u
 
 * OUTPUT DIVIDER
 * Eight identical units, four a side, so vfb is exactly vout/2.
-xrdiv1 vout div1 agnd rppd w=1u l=58.4u ; 15 kohm unit, 10 uA from vout, so Rz over 60 kohm gives a midband gain of 30
+xrdiv1 vout div1 agnd rppd w=1u l=58.4u ; 15 kohm unit, 10 uA from vout
 xrdiv2 div1 div2 agnd rppd w=1u l=58.4u
 xrdiv3 div2 div3 agnd rppd w=1u l=58.4u
 xrdiv4 div3 vfb agnd rppd w=1u l=58.4u
@@ -18,7 +18,7 @@ xrdiv8 div7 agnd agnd rppd w=1u l=58.4u
 * BIAS MIRROR
 xmpb ib ib avin avin sg13_hv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; 0.5 uA a finger
 xmpoff ib en avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmptail tail ib avin avin sg13_hv_pmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.9u pd=8.28u ; 3 uA
+xmptail tail ib avin avin sg13_hv_pmos w=9u l=2u ng=9 as=2.06p ad=1.76p ps=15.6u pd=12.6u ; 4.5 uA, gm near 40 uS
 
 * INPUT PAIR
 * The vref and vss devices share one drain, so the lower of the two sets the reference.
@@ -26,17 +26,15 @@ xmpfb d1 vfb tail tail sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd
 xmpref o1 vref tail tail sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 xmpss o1 vss tail tail sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 
-* FIRST-STAGE LOAD
+* CURRENT MIRRORS
+* A transconductance stage drives Rz and Cz to ground, so no closed loop inside the amplifier
+* adds a pole near the crossover. Each side's current is copied to ve at unity ratio.
 xmnd d1 d1 agnd agnd sg13_hv_nmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; low gm keeps its offset share small
-xmno o1 d1 agnd agnd sg13_hv_nmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-
-* SECOND STAGE
-xmn2 ve o1 agnd agnd sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u ; near weak inversion for gm, second pole above 10 MHz
-xmp2 ve ib avin avin sg13_hv_pmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.6u pd=11u ; 4 uA
-
-* MILLER COMPENSATION
-xrc o1 cmill agnd rppd w=1u l=100u ; 26 kohm, zero into the left half plane
-xcc cmill ve cap_cmim w=26u l=26u ; 1 pF, GBW above 3 MHz at ss_hot
+xmnd2 p1 d1 agnd agnd sg13_hv_nmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmpd p1 p1 avin avin sg13_hv_pmos w=16u l=4u ng=4 as=4.08p ad=3.04p ps=24.3u pd=16.6u ; low Vov, so ve reaches 2 V from 2.2 V
+xmpo ve p1 avin avin sg13_hv_pmos w=16u l=4u ng=4 as=4.08p ad=3.04p ps=24.3u pd=16.6u ; sources the vfb side into ve
+xmno o1 o1 agnd agnd sg13_hv_nmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmno2 ve o1 agnd agnd sg13_hv_nmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; sinks the reference side from ve
 
 * SOFT START
 xmpssi vss ib avin avin sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 60 nA
@@ -44,15 +42,13 @@ xcss vss agnd cap_cmim w=82u l=82u ; 10 pF, 0.6 V in about 100 us
 xmnssr vss enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SHUTDOWN CLAMPS
-xmno1off o1 enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnveoff ve enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * TYPE-II COMPENSATION
-* Rz over one divider half sets the midband gain, for a crossover near 65 kHz at 50 mA with
-* the modulator's 65 mA/V.
-xrz ve nz agnd rppd w=0.5u l=3460u ; Rz 1.8 Mohm
-xcz nz vfb cap_cmim w=67.3u l=67.3u ; Cz 6.8 pF, zero near 13 kHz
-xcp ve vfb cap_cmim w=12.1u l=12.1u ; Cp 0.22 pF, pole near 400 kHz
+* gm Rz / 2 sets the midband gain from vout to ve near 26. The pole of Rz with the ve node's own
+* capacitance (VCO gates and wire, about 0.12 pF) sits near 1 MHz, at half the clamp frequency.
+xrz ve nz agnd rppd w=0.5u l=2500u ; Rz 1.3 Mohm
+xcz nz agnd cap_cmim w=76.1u l=76.1u ; Cz 8.7 pF, zero near 14 kHz
 
 * WIRE LOADS
 cve ve agnd 20f ; estimate
@@ -67,4 +63,6 @@ cwdiv5 div5 agnd 2f ; estimate
 cwdiv6 div6 agnd 2f ; estimate
 cwdiv7 div7 agnd 2f ; estimate
 cwd1 d1 agnd 5f ; estimate
+cwp1 p1 agnd 5f ; estimate
+cwnz nz agnd 5f ; estimate
 .ends

@@ -34,6 +34,9 @@ xpbias ib ib avin avin sg13_hv_pmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd
 xpnb nb ib avin avin sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnnb nb nb agnd agnd sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.5 uA reference for the comparator
 xnnboff nb enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpbl bl ib avin avin sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnbld bl bl agnd agnd sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; bleed reference, kept off nb so that kd and spill edges don't reach the comparator bias
+xnbloff bl enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * FLOOR REFERENCE
 * The floor is a gate-source voltage over rppd. Its threshold and the sheet resistance move
@@ -76,20 +79,48 @@ xnsd spill spill agnd agnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68
 xnso sd spill agnd agnd sg13_hv_nmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u ; times three into the threshold, sets the gain above the handover
 xnssw sns gpb sd agnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xnsoff spill enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnbl spill bl agnd agnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds spill at agnd below the handover
 
 * SLOPE CURRENT
+* The ramp leg and the knee replica meet at kp, whose diode carries only the ramp current above
+* the knee. The slope therefore starts late in the period and never adds to the spill. Both
+* legs run with the high side only.
 xpf1 f1 ib avin avin sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.5 uA followers
 xpf2 f2 ib avin avin sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpr1 agnd ramp f1 f1 sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xpr2 agnd agnd f2 f2 sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; replica at zero ramp
-xnv1 spill f1 v1 agnd sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xnv2 pr f2 v2 agnd sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xrv1 v1 agnd agnd rppd w=0.5u l=80u ; 15 uA/V slope
-xrv2 v2 agnd agnd rppd w=0.5u l=80u
+xpr2 agnd kn f2 f2 sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; replica at the knee
+xnv1 kp f1 v1 agnd sg13_hv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xnv2 pr f2 v2 agnd sg13_hv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xrv1 v1 vs1 agnd rppd w=0.5u l=52u ; 23 uA/V
+xrv2 v2 vs2 agnd rppd w=0.5u l=52u
+xnsw1 vs1 gpb agnd agnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xnsw2 vs2 gpb agnd agnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xprd pr pr avin avin sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xpro spill pr avin avin sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; returns the zero-ramp offset
+xpro kp pr avin avin sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xnf1off f1 enb agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnf2off f2 enb agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* SLOPE RECTIFIER
+xpkd kp kp avin avin sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xpko kd kp avin avin sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xnkd kd kd agnd agnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnko spill kd agnd agnd sg13_hv_nmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u ; times three, 70 uA/V from spill
+xnkb kd bl agnd agnd sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.25 uA, empties kd after the ramp resets
+
+* SLOPE KNEE
+* Ten units of the vco trip string at half its current put the knee at 5/12 of the ramp at
+* every corner.
+xpkn kn ib avin avin sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 uA
+xrk1 kn k1 agnd rppd w=0.5u l=48u
+xrk2 k1 k2 agnd rppd w=0.5u l=48u
+xrk3 k2 k3 agnd rppd w=0.5u l=48u
+xrk4 k3 k4 agnd rppd w=0.5u l=48u
+xrk5 k4 k5 agnd rppd w=0.5u l=48u
+xrk6 k5 k6 agnd rppd w=0.5u l=48u
+xrk7 k6 k7 agnd rppd w=0.5u l=48u
+xrk8 k7 k8 agnd rppd w=0.5u l=48u
+xrk9 k8 k9 agnd rppd w=0.5u l=48u
+xrk10 k9 agnd agnd rppd w=0.5u l=48u
 
 * INPUT PASS AND HOLD
 * While the high side is off the inputs are pulled to pvin and shorted together, and o1 is
@@ -180,7 +211,22 @@ cwf2 f2 agnd 3f ; estimate
 cwv1 v1 agnd 3f ; estimate
 cwv2 v2 agnd 3f ; estimate
 cwpr pr agnd 3f ; estimate
+cwvs1 vs1 agnd 3f ; estimate
+cwvs2 vs2 agnd 3f ; estimate
+cwkn kn agnd 3f ; estimate
+cwkp kp agnd 5f ; estimate
+cwkd kd agnd 5f ; estimate
+cwk1 k1 agnd 2f ; estimate
+cwk2 k2 agnd 2f ; estimate
+cwk3 k3 agnd 2f ; estimate
+cwk4 k4 agnd 2f ; estimate
+cwk5 k5 agnd 2f ; estimate
+cwk6 k6 agnd 2f ; estimate
+cwk7 k7 agnd 2f ; estimate
+cwk8 k8 agnd 2f ; estimate
+cwk9 k9 agnd 2f ; estimate
 cwnb nb agnd 3f ; estimate
+cwbl bl agnd 3f ; estimate
 cwd1 d1 agnd 3f ; estimate
 cwr1 r1 agnd 2f ; estimate
 cwr2 r2 agnd 2f ; estimate

@@ -36,7 +36,7 @@ xioutp hs_on hsb avin avin sg13_hv_pmos w=4.8u l=0.4u ng=1 as=1.632p ad=1.632p p
 
 * BLANKING DELAY
 xdp dtop hsb avin avin sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdr dtop dly agnd rppd w=0.5u l=110u ; 50 ns with the wire loads, detector threshold near two thirds of avin
+xdr dtop dly agnd rppd w=0.5u l=100u ; 47 ns at tt with the 10 fF node shunt, detector threshold near two thirds of avin
 xdn dly hsb agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; empties the capacitor within a few ns
 xdc dly agnd cap_cmim w=20u l=20u ; 0.6 pF, 2 pC a cycle from avin
 xidetn detb dly agnd agnd sg13_hv_nmos w=0.6u l=4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long and weak, so the threshold sits high
@@ -90,6 +90,7 @@ cwgclr_s2 gclr_s2 agnd 3f ; estimate
 cwghs_n ghs_n agnd 3f ; estimate
 cwghs_p ghs_p agnd 3f ; estimate
 cwdtop dtop agnd 3f ; estimate
+cwdly dly agnd 3f ; estimate
 cwdetb detb agnd 3f ; estimate
 cwdet det agnd 3f ; estimate
 cwgbl_s gbl_s agnd 3f ; estimate

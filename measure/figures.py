@@ -5,16 +5,40 @@ import numpy as np
 from .waveform import MeasureError
 
 
-def crossings(time, signal, level, rising):
-    """Interpolated times at which signal crosses level in the given direction."""
+def crossings(time, signal, level, rising, band=0.0):
+    """Interpolated times at which signal crosses level in the given direction.
+
+    With a band, a crossing counts only once the signal has gone beyond level - band and then
+    beyond level + band (or the reverse), so a gate that wobbles on its Miller plateau at the
+    level gives one edge, at its last crossing of the level.
+    """
     above = signal > level
     if rising:
         index = np.nonzero(~above[:-1] & above[1:])[0]
     else:
         index = np.nonzero(above[:-1] & ~above[1:])[0]
+    if band > 0.0:
+        index = _debounced(signal, level, band, rising, index)
     t0, t1 = time[index], time[index + 1]
     v0, v1 = signal[index], signal[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _debounced(signal, level, band, rising, index):
+    """The last crossing in index before each entry into the far side of the band."""
+    far = signal > level + band if rising else signal < level - band
+    near = signal < level - band if rising else signal > level + band
+    kept = []
+    armed = False
+    for i in np.nonzero(far | near)[0]:
+        if near[i]:
+            armed = True
+        elif armed:
+            before = index[index < i]
+            if len(before):
+                kept.append(before[-1])
+            armed = False
+    return np.asarray(kept, dtype=int)
 
 
 def cycles(edges, start, least=2):

@@ -43,6 +43,20 @@ def test_crossings_keep_direction():
     assert figures.crossings(time, signal, 0.5, rising=False) == pytest.approx([4.995], abs=0.006)
 
 
+def test_crossings_band_counts_a_plateau_wobble_once():
+    time = np.linspace(0, 10, 10001)
+    signal = np.where(time < 2, 1.0, 0.0)
+    wobble = (time >= 2) & (time < 2.3)
+    signal[wobble] = 0.5 + 0.02 * np.sin(2 * np.pi * time[wobble] / 0.05)
+    signal[time > 6] = 1.0
+    signal[time > 8] = 0.0
+    assert len(figures.crossings(time, signal, 0.5, rising=False)) > 2
+    edges = figures.crossings(time, signal, 0.5, rising=False, band=0.25)
+    assert len(edges) == 2
+    assert edges[0] == pytest.approx(2.3, abs=0.06)
+    assert edges[1] == pytest.approx(8.0, abs=0.002)
+
+
 def test_period_spread_uses_falling_gate_edges(tmp_path):
     path = synthetic.uneven(tmp_path / "wave.txt")
     found = converter.steady(read(path, converter.COLUMNS, 20e-6), 1e-6)

@@ -11,6 +11,10 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 
 - **Low phase margin in unity gain.** The amplifier had 20 degrees at tt (GBW 3.4 MHz, 2.9 MHz at ss_cold). The second-stage NMOS was long (gm 29 uS) and ve carries about 0.8 pF, most of it the distributed capacitance of the 3.6 MOhm zero resistor. The second stage is now 16/1 um with a 1 pF Miller capacitor, for 72 to 77 degrees and 3.4 to 5.5 MHz. The cost is a -0.4 mV systematic offset.
 
+- **Loop margin of 12 to 30 degrees with the two-stage amplifier.** At a noise gain of about 31 the amplifier's closed-loop pole fell near 110 to 180 kHz, close to the loop's crossover (loop_gain, 28.1 degrees at tt and 12.2 at ss_hot). The amplifier is now a current-mirror OTA that drives Rz and Cz to ground, so its bandwidth is no longer divided by a noise gain.
+- **Output sag at ss_hot with the OTA.** The first OTA had 4/8 um PMOS mirror devices, which need about 0.8 V of overdrive at 4.5 uA, so ve reached only 1.91 V from 2.2 V and vout sat 7 mV low at 50 mA (loop_gain, ss_hot, scratch run). The PMOS mirror is now 16/4 um, and ve reaches 2.08 V at ss_hot.
+- **Slow return after the load step at ss_hot.** VE travels about 0.97 V between 5 and 50 mA at ss_hot, most of it through the integrating part of the loop, so the output took about 21 us to return within 1 %. The 31 us deck could show only 20 us after the step and its measure failed. load_step now runs 41 us, which holds the 30 us that the row allows.
+
 ## vco
 
 - **Trip at 0.295 V in the block test.** The vco and peak_comp shared one ib node in the test. Each cell now gets its own 2 uA sink.
@@ -26,6 +30,12 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 - **False trip after turn-on at ff_hot.** With the larger gain stage, rst rose 25 ns after turn-on at -10 mV overdrive. The release of the hold switch kicked o1 57 mV below g. A half-size dummy driven by the inverse of pgc halves the kick; a full-size one pushed the ss_hot delay to 32.6 ns.
 - **peak_delay stalls at the ss corners.** With the sign-off options the block bench stopped with timestep too small at bat at ss_cold and ss_hot, on the forced switch current meeting the sharp dead-time edge, with the old cell as well. The bench has a 100 pF and 10 ohm snubber on sw; 20 pF still stalled at ss_cold. The converter benches have no snubber.
 
+- **Subharmonic at 100 mA and 2.2 V.** The duty is about 0.57 there, and the old 0.055 A/us of slope left mc D' near 0.49, under the 0.5 that current-mode control needs. A slope of 0.2 to 0.3 A/us from the start of the ramp would cost 60 to 90 mA of threshold at turn-off, more than VE can give at 2.2 V, so the slope now starts at a knee at 5/12 of the ramp, set in the current domain by a rectifier (kp, kd).
+- **Slope started about 100 ns early.** A knee set in the voltage domain cost 31 mA of threshold. The knee is now a current-domain rectifier against a replica from an rppd string.
+- **Handover moved by -0.07 V at tt.** The slope sink pulled the floating spill node down and drew a 0.8 uA spike from the VCO. A small sink now holds spill at agnd below the handover.
+- **Gain ratio of 2.8 to 3.2 at ff_hot.** kd kept sinking early in each cycle, so the level just above the handover read 4 to 6 mA low. A 0.25 uA sink empties kd after each ramp reset.
+- **Comparator delay up from 11.6 to 18.9 ns at tt.** The new sinks' gates on nb coupled kd and spill edges into the comparator's bias. The sinks now have their own reference (bl).
+
 ## Converter benches
 
 - **No operating point.** The transient operating point of the whole converter failed (gmin and source stepping, then the transient fallback), because the VCO is a relaxation oscillator with no clean DC state and the PWM latches have two. The decks now set the state at the start of a DCM period with .ic (ramp at 0 V, the VCO latch and both PWM latches reset, besides vout and VE), and signoff runs ngspice with itl1=500 and itl2=500.
@@ -33,20 +43,30 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 - **Operating point lost after reset.** The decks choose VE for the corner with alterparam and reset. After reset ngspice solves with SPARSE, whose operating point failed at ss_cold for every VE tried but 1.3 V, and the transient fallback then started the converter from 0 V. The decks select KLU again after reset. KLU still failed at ss_cold with VE at 0.99 V (load_30ma), while 1.1 to 1.3 V converged, so VE itself starts no lower than 1.1 V and the loop's state is set on Cz (node nz), which VE follows within a few hundred nanoseconds.
 - **Switch gates over their limit with 1 nH pins.** With 1 nH in each of pvin, pgnd and sw, the high side's 2 ns turn-off rang sw to -2.35 V and pvin to 3.77 V at tt, so the high side's gate saw 5.7 V to its drain. A quarter of the final pull-up (60 um) slows the turn-off, and sw now dips to -1.28 V (gate to drain 3.8 V). What is left is the body-diode and third-quadrant drop of the low side during dead time, added to pvin.
 - **Loop crossover fell with the new modulator.** The repaired threshold gives 55 to 65 mA/V of output current per volt of VE at the handover, about a fifth of the first converter's, so the type-II values of the review (1.8 MOhm, 28 pF, 0.3 pF over a 300 kOhm divider half) would cross near 13 kHz at 50 mA, too low for the load-step rows. The divider units are now 15 kOhm (10 uA from vout), for a midband gain of 30 with the same 1.8 MOhm, and Cz and Cp are 6.8 pF and 0.22 pF.
-- **Loop margin far below 45 degrees.** loop_gain gives 28.1 degrees at tt (crossover 71.9 kHz) and 12.2 at ss_hot. The estimate behind the retune left out the error amplifier's own closed loop: at a noise gain of about 31 its pole falls near 110 to 180 kHz. This is open, with its attempts recorded.
-- **loop_gain stops at ss_cold.** The 50 mA tone run stops with timestep too small at 1.6 us at ss_cold, with the 2 ns step and the 10 fF shunt that carry every other converter run through. This is open.
+- **Loop margin far below 45 degrees.** loop_gain gives 28.1 degrees at tt (crossover 71.9 kHz) and 12.2 at ss_hot. The estimate behind the retune left out the error amplifier's own closed loop: at a noise gain of about 31 its pole falls near 110 to 180 kHz. The OTA below closes it.
+- **loop_gain stops at ss_cold.** The 50 mA tone run stops with timestep too small at 1.6 us at ss_cold, with the 2 ns step and the 10 fF shunt that carry every other converter run through. With the OTA and a converged operating point (below) it runs through.
 - **Operating point erratic with VE at ss_cold.** With KLU the operating point at ss_cold converged for VE of 1.1 to 1.3 V and 1.55 to 1.62 V, and failed at 0.99, 1.4 and 1.57 V, in decks that differ only in VE. The decks keep values that converge (load_30ma starts VE at 1.2 V there, with the loop state on Cz), and every converter run of the sign-off run starts from a converged operating point. The cause is not found.
-- **Subharmonic at 100 mA.** ccm_100ma at 2.2 V and tt gives a cycle-to-cycle peak spread of 22.3 %. The slope compensation of the repaired threshold is 0.039 to 0.077 A/us in the block bench, against about 0.1 A/us planned. This is open.
+- **Subharmonic at 100 mA.** ccm_100ma at 2.2 V and tt gives a cycle-to-cycle peak spread of 22.3 %. The slope compensation of the repaired threshold is 0.039 to 0.077 A/us in the block bench, against about 0.1 A/us planned. Part of the figure was the edge count below, and the rest a real alternation (on-times of 290 and 320 ns). The slope now starts at a knee late in the ramp (peak_comp).
 - **Efficiency above 100 %.** At 30 mA the first figure was 102 %, because the output power was taken from the load current, and the output capacitor was discharging during the window. The output power is now the output voltage times the inductor current.
+
+- **Operating point failed at ss_cold in the loop decks.** With VE started at 1.2 V, the operating point of loop_gain and loop_gain_5ma failed at ss_cold (gmin and source stepping), while load_50ma with the same starting state converged. The transient fallback started the converter from 0 V, and a 22 us run gave a phase margin of 0.8 degrees on an output that never rose. A 1 Tohm shunt from every node to ground (rshunt, 1 pA a volt) makes every converter deck converge at every corner, so the 1.1 V floor on VE and the ss_cold exception in load_30ma are gone. The starting state is now one file, benches/start.inc, fed by each deck's four VE values.
+- **Pin ring held the time step near 20 ps.** With 1 nH in pvin and pgnd, the die's few pF between them rang near 2 GHz through the whole on-time, and the dead time alone took about 340 time points a cycle (load_30ma, tt, scratch run of 6 us: 22 875 points). A damped on-die decoupling of 50 pF in series with about 8 ohm (the decap cell) cut the points by 13 % and lowered the largest gate voltage of that run from 4.42 to 4.26 V. 100 pF with 4 ohm and 200 pF with 3 ohm gave fewer savings.
+- **Switching edges counted twice.** With the slower gate edges of the driver, gp can cross half the supply twice within 0.1 ns on its Miller plateau, and the measure counted a short extra cycle that held only the valley current. At 100 mA one such edge turned a peak spread of about 6 % into 22.3 %. The edge finder now needs the gate to leave a band of a quarter of the supply on both sides before it counts another edge.
 
 ## pwm_logic
 
 - **Blanking spread.** The blanking time spread from 31 to 52 ns over the corners, from the RC corners and a balanced detector. The detector is now skewed so that its threshold falls at low avin and at ss, which cancels the RC spread (41.7 to 58.7 ns).
+- **Blanking of 61.1 ns at ss_hot.** With the 10 fF solver shunt the RC band sat about 4 ns high. The blanking resistor is now 100 um, for 43.8 to 56.7 ns over the corners.
 
 ## driver
 
 - **Non-overlap too short.** The sensing inverters alone gave 1.1 to 1.8 ns at tt. An RC delay now acts on the permit edge only.
 - **Non-overlap too long.** Weak sensing inverters driving that RC then gave 13 to 30 ns. Normal-strength sensing inverters, skewed by ratio, bring it to 3.0 to 7.8 ns.
+
+- **Gate stress set by the comparator's pass gate.** The largest gate voltage in load_50ma at tt (4.32 V) was pg to sw: at the high side's turn-off sw fell at about 4 V/ns, rang to -1.2 V and then sat 5 ns on the low side's body diode. A weaker 20 um pull-up holds gp on its Miller plateau, the gp sense trips on that plateau and the low side has no permit delay, so the low side takes the current as sw falls and sw stays above -0.15 V at tt.
+- **pvin ring at turn-on.** The high side charged sw in 0.3 ns, the pins rang pvin to 3.23 V and pgnd to -0.24 V, and the damping switch's gate saw 3.41 V to sw. The pull-down is split into a strong part that stops at the plateau and a weak 6 um part that carries gp through it.
+- **sw flew to 3.45 V at ss_cold after the zero-current trip.** The weak pull-up let gp float 0.6 V above pvin, so the high side's reverse channel no longer clamped sw. A 40 um hold joins once gp is within about 0.7 V of pvin. Its sense was first skewed the wrong way and tripped near 1 V, which brought back the fast turn-off.
+- **Gate voltage at ff_hot.** At 3.3 V every pair that swings the full supply reaches 3.3 V in its steady state (gp to sw 3.30 to 3.34 V while the low side conducts), so the row misses at ff_hot at 3.59 V whatever the edges do. This is open, with its attempts recorded.
 
 ## zcd_comp
 
