@@ -116,7 +116,7 @@ The first converter on transistors was reviewed the same way, with its runs at h
      - The loop-gain bench sat outside CI, and the type-II values gave an estimated 44 to 49 degrees at 50 mA.
      - Serious
      - loop_gain (50 mA, tones at 40 to 160 kHz, 25 us window) runs at every corner and loop_gain_5ma (10 to 40 kHz, 100 us) at tt. The repaired threshold has about a fifth of the old modulator gain, so the network is retuned to a midband gain of 30 (15 kOhm divider units, Rz 1.8 MOhm, Cz 6.8 pF, Cp 0.22 pF) instead of the review's 1.8 MOhm, 28 pF and 0.3 pF over 300 kOhm, which would cross near 13 kHz.
-     - loop_gain (phase_margin_deg) and loop_gain_5ma (phase_margin_5ma_deg). Not met: 28.1 degrees at tt (71.9 kHz), 12.2 at ss_hot, 29.7 at ff_hot, and no figure at ss_cold, where the run stops with timestep too small; 43.6 degrees at 5 mA and tt. The amplifier's own closed-loop pole at a noise gain of 31 was left out of the estimate (Attempts at the phase margin at 50 mA). Open (pending).
+     - loop_gain (phase_margin_deg) and loop_gain_5ma (phase_margin_5ma_deg). The two-stage amplifier gave 28.1 degrees at tt and 12.2 at ss_hot, because its closed-loop pole at a noise gain of 31 sat near the crossover. The amplifier is now an OTA driving Rz (1.3 MOhm) and Cz (8.7 pF) to ground. Met in the sign-off run: 59.2 to 65.7 degrees at every corner, 60.5 degrees at 5 mA and tt (Attempts at the phase margin at 50 mA).
    * - R16
      - The foldback sink stole current from the spill mirror's input, so the peak threshold rose while vout was low (an estimated 380 mA first pulse).
      - Serious

@@ -8,7 +8,7 @@ Appvane is a 1.2 V synchronous buck converter IP on IHP SG13G2 for a wearable he
             vref (0.6 V, 10 kOhm)
               |
  vout --+--[ error_amp ]--ve--+--[ vco ]--clk, set--+--[ pwm_logic ]--hs_on, ls_on--[ driver ]--gp, gn--+
-        |   divider, type II  |    square law,      |   reset-dominant        |                        |
+        |   OTA, Rz Cz to gnd |    square law,      |   reset-dominant        |                        |
         |   soft start        |    clamp, foldback  |   latch, blanking      blank                [ power_core ]--sw--L--+-- vout
         |                     |                     |                         |                  12 mm PMOS |           |
         |                   spill, ramp             +--rst--[ peak_comp ]--sns+------------------ 12 um sense|          Cout

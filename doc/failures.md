@@ -50,7 +50,7 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 - **Efficiency above 100 %.** At 30 mA the first figure was 102 %, because the output power was taken from the load current, and the output capacitor was discharging during the window. The output power is now the output voltage times the inductor current.
 
 - **Operating point failed at ss_cold in the loop decks.** With VE started at 1.2 V, the operating point of loop_gain and loop_gain_5ma failed at ss_cold (gmin and source stepping), while load_50ma with the same starting state converged. The transient fallback started the converter from 0 V, and a 22 us run gave a phase margin of 0.8 degrees on an output that never rose. A 1 Tohm shunt from every node to ground (rshunt, 1 pA a volt) makes every converter deck converge at every corner, so the 1.1 V floor on VE and the ss_cold exception in load_30ma are gone. The starting state is now one file, benches/start.inc, fed by each deck's four VE values.
-- **Pin ring held the time step near 20 ps.** With 1 nH in pvin and pgnd, the die's few pF between them rang near 2 GHz through the whole on-time, and the dead time alone took about 340 time points a cycle (load_30ma, tt, scratch run of 6 us: 22 875 points). A damped on-die decoupling of 50 pF in series with about 8 ohm (the decap cell) cut the points by 13 % and lowered the largest gate voltage of that run from 4.42 to 4.26 V. 100 pF with 4 ohm and 200 pF with 3 ohm gave fewer savings.
+- **Pin ring held the time step near 20 ps.** With 1 nH in pvin and pgnd, the die's few pF between them rang near 2 GHz through the whole on-time, and the dead time alone took about 340 time points a cycle (load_30ma, tt, scratch run of 6 us: 22 875 points). A damped on-die decoupling of 50 pF in series with about 8 ohm cut the points by 13 % and lowered the largest gate voltage of that run from 4.42 to 4.26 V. With the new driver, though, the low side no longer turned on at ff_hot (load_30ma: 37 ns of body-diode time a cycle, efficiency 85.8 % against 90.3 % without it), so the decoupling is not in the design. The cost fell instead with the driver's slower edges.
 - **Switching edges counted twice.** With the slower gate edges of the driver, gp can cross half the supply twice within 0.1 ns on its Miller plateau, and the measure counted a short extra cycle that held only the valley current. At 100 mA one such edge turned a peak spread of about 6 % into 22.3 %. The edge finder now needs the gate to leave a band of a quarter of the supply on both sides before it counts another edge.
 
 ## pwm_logic

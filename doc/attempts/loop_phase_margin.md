@@ -46,3 +46,7 @@ Rz is 1.3 MOhm (midband gain near 26) and Cz 8.7 pF, for a zero near 14 kHz. The
 | ff_hot | 64.5 | 118.9 |
 
 The row is met at every corner, with ss_hot closest to its limit. At 5 mA, loop_gain_5ma gives 57.9 degrees at 33.8 kHz at tt. The load step gives 22.1 mV and 12.6 us at tt. At ss_hot the undershoot is about 31 mV, but the output returns slowly, because VE has to travel about 0.97 V between 5 and 50 mA and the integrating part of the loop (Rz Cz near 11 us) carries most of it. The recovery there takes longer than the 20 us that the 31 us deck could show, so load_step now runs for 41 us, which holds the 30 us that the row allows. In that run ss_hot gives 30.6 mV and 21.2 us.
+
+## Sign-off run
+
+With the driver, blanking and slope changes of the same session and each deck's VE start taken from the load_50ma runs, the sign-off run (.ci/run on a clean clone, schematic with the power core extracted) gives 60.5 degrees at tt, 59.6 at ss_cold, 59.2 at ss_hot and 65.7 at ff_hot, and 60.5 degrees at 5 mA and tt. The load step gives 20.6 to 27.5 mV of undershoot and 10.0 to 19.4 us of recovery over the corners. The row is met.
