@@ -46,7 +46,7 @@ def steady(columns, start):
     time = columns["time"]
     gate = columns["v(xdut.gp)"]
     supply = columns["v(bat)"]
-    edges = figures.cycles(figures.crossings(time, gate - supply / 2, 0.0, rising=False, band=supply.min() / 4), start)
+    edges = figures.cycles(figures.turn_on_edges(time, gate, supply), start)
     first, last = edges[0], edges[-1]
     power_in = supply * (columns["i(vpvin)"] + columns["i(vavin)"])
     # The inductor current, not the load's, so that charge drawn from the output capacitor is not counted as output

@@ -34,11 +34,16 @@ def _debounced(signal, level, band, rising, index):
         if near[i]:
             armed = True
         elif armed:
-            before = index[index < i]
-            if len(before):
-                kept.append(before[-1])
+            last = np.searchsorted(index, i) - 1
+            if last >= 0:
+                kept.append(index[last])
             armed = False
     return np.asarray(kept, dtype=int)
+
+
+def turn_on_edges(time, gate, supply):
+    """High-side turn-on times: gp falling through half the supply, with a band of a quarter of it."""
+    return crossings(time, gate - supply / 2, 0.0, rising=False, band=supply.min() / 4)
 
 
 def cycles(edges, start, least=2):

@@ -14,7 +14,7 @@ COLUMNS = ["v(out)", "v(xdut.gp)", "v(pvin)"]
 def step_figures(columns, step_at, settle):
     """Undershoot against the cycle-averaged output before the step, and the time to return within 1 %."""
     time, out = columns["time"], columns["v(out)"]
-    edges = figures.crossings(time, columns["v(xdut.gp)"] - columns["v(pvin)"] / 2, 0.0, rising=False, band=columns["v(pvin)"].min() / 4)
+    edges = figures.turn_on_edges(time, columns["v(xdut.gp)"], columns["v(pvin)"])
     before = edges[(edges >= settle) & (edges < step_at)]
     if len(before) < 3:
         raise MeasureError(f"{len(before)} switching edges before the step, too few to average over")
