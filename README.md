@@ -34,53 +34,53 @@ The top level `cells/buck.spice` only wires the eight leaf cells (bias, error_am
 
 ## Results
 
-Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only). The figures come from the sign-off run of `signoff/appvane.toml` by the last `.ci/run` of the session, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list) for the models configuration and SIGNOFF PASS for the power core. An earlier `.ci/run` gave the same figures for every bench that did not change between the two, and `signoff sim` runs of load_30ma, load_50ma and load_step gave those of the last run. The board has 1 nH in each of pvin, pgnd and sw. Rows not met are in `signoff/pending` with their figures and reasons.
+Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only). The figures come from the sign-off run of `signoff/appvane.toml` by the `.ci/run` of commit 5f6a042, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list) for the models configuration and SIGNOFF PASS for the power core. The board has 1 nH in each of pvin, pgnd and sw. Rows not met are in `signoff/pending` with their figures and reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| regulates_typical, vout at 30 mA (V) | 1.164 to 1.236 | 1.1995 | | | | met |
-| regulates, vout at 30 mA (V) | 1.164 to 1.236 | 1.1995 | 1.2007 | 1.1984 | 1.1988 | met |
-| efficiency_30ma (%) | 82 min | 92.35 | 92.27 | 91.31 | 92.01 | met |
-| efficiency_30ma_typical, stretch (%) | 90 min | 92.35 | | | | met |
-| vout_2ma (V) | 1.164 to 1.236 | 1.1992 | 1.1991 | 1.1991 | 1.1986 | met |
-| ripple_2ma (mV) | 25 max | 3.63 | 4.00 | 4.60 | 3.22 | met |
-| fsw_2ma (kHz) | 500 max | 153.7 | 134.0 | 125.8 | 188.1 | met |
-| iq_controller at 2 mA (uA) | 130 max | 60.4 | 47.9 | 55.2 | 77.5 | met (row at tt) |
-| period_spread_2ma (%) | 20 max | 6.7 | 9.0 | 6.3 | 7.6 | met |
-| peak_2ma (mA) | 70 to 109 | 91.3 | 88.1 | 87.0 | 85.5 | met |
-| vout_50ma (V) | 1.164 to 1.236 | 1.2000 | 1.2015 | 1.2011 | 1.1994 | met |
-| ripple_50ma (mV) | 10 max | 4.91 | 4.81 | 6.17 | 5.23 | met |
-| fsw_50ma (MHz) | 1.7 to 2.3 | 1.940 | 1.804 | 1.754 | 2.082 | met |
-| window drift at 2, 30 and 50 mA (mV) | -3.6 to 3.6 | -0.5, 0.0, -0.1 | 0.5, 3.3, -1.5 | -0.9, 3.1, 1.8 | -0.5, -0.9, -2.5 | met |
-| gate_voltage at 50 mA (V) | 3.3 max | 4.32 | 3.23 | 3.08 | 4.68 | not met at tt and ff_hot |
-| step_undershoot, 5 to 50 mA (mV) | 40 max | 33.9 | 35.0 | 42.3 | 34.6 | not met at ss_hot |
-| step_recovery (us) | 30 max | 11.4 | 12.1 | 15.8 | 10.6 | met |
-| loop_phase_margin at 50 mA (deg) | 45 min | 28.1 | no figure | 12.2 | 29.7 | not met; ss_cold stops with timestep too small |
-| loop_phase_margin_5ma (deg) | 45 min | 43.6 | | | | not met (row at tt) |
+| regulates_typical, vout at 30 mA (V) | 1.164 to 1.236 | 1.2011 | | | | met |
+| regulates, vout at 30 mA (V) | 1.164 to 1.236 | 1.2011 | 1.2000 | 1.1998 | 1.2017 | met |
+| efficiency_30ma (%) | 82 min | 92.49 | 92.22 | 91.11 | 90.29 | met |
+| efficiency_30ma_typical, stretch (%) | 90 min | 92.49 | | | | met |
+| vout_2ma (V) | 1.164 to 1.236 | 1.2021 | 1.2010 | 1.2014 | 1.2030 | met |
+| ripple_2ma (mV) | 25 max | 3.99 | 4.21 | 4.37 | 4.31 | met |
+| fsw_2ma (kHz) | 500 max | 133.3 | 116.0 | 122.5 | 161.3 | met |
+| iq_controller at 2 mA (uA) | 130 max | 61.3 | | | | met (row at tt) |
+| period_spread_2ma (%) | 20 max | 6.6 | 1.5 | 8.2 | 12.1 | met |
+| peak_2ma (mA) | 70 to 109 | 98.2 | 91.1 | 90.5 | 90.3 | met |
+| vout_50ma (V) | 1.164 to 1.236 | 1.2010 | 1.1999 | 1.1993 | 1.2013 | met |
+| ripple_50ma (mV) | 10 max | 2.48 | 2.38 | 2.67 | 2.45 | met |
+| fsw_50ma (MHz) | 1.7 to 2.3 | 1.940 | 1.803 | 1.781 | 2.083 | met |
+| window drift at 2, 30 and 50 mA (mV) | -3.6 to 3.6 | -0.6, -0.1, 0.0 | -0.5, 0.1, -0.1 | -0.1, 0.3, 0.3 | -1.4, -0.4, -0.1 | met |
+| gate_voltage at 50 mA (V) | 3.3 max | 3.24 | 3.24 | 3.07 | 3.59 | not met at ff_hot |
+| step_undershoot, 5 to 50 mA (mV) | 40 max | 20.9 | 20.6 | 27.5 | 22.4 | met |
+| step_recovery (us) | 30 max | 12.1 | 13.7 | 19.4 | 10.0 | met |
+| loop_phase_margin at 50 mA (deg) | 45 min | 60.5 | 59.6 | 59.2 | 65.7 | met |
+| loop_phase_margin_5ma (deg) | 45 min | 60.5 | | | | met (row at tt) |
 | ccm_vout at 100 mA and 2.2 V (V) | 1.164 to 1.236 | 1.2004 | | | | met (row at tt) |
-| ccm_peak_spread at 100 mA and 2.2 V (%) | 5 max | 22.3 | | | | not met (row at tt) |
-| bias_startup, fast ramp / slow ramp / en (us) | 20 max | 0.45 / 0.02 / 0.70 | 0.58 / 0.02 / 0.77 | 0.55 / 0.02 / 0.76 | 0.28 / 0.02 / 0.58 | met |
+| ccm_peak_spread at 100 mA and 2.2 V (%) | 5 max | 0.76 | | | | met (row at tt) |
+| bias_startup, fast ramp / slow ramp / en (us) | 20 max | 0.45 / 0.02 / 0.70 | 0.58 / 0.02 / 0.78 | 0.55 / 0.02 / 0.76 | 0.28 / 0.02 / 0.59 | met |
 | bias_current (uA) | 1.4 to 3.0 | 2.07 | 1.56 | 2.00 | 2.77 | met |
 | bias_ready_early | 0 | 0 | 0 | 0 | 0 | met |
-| shutdown_current at 85 C, stretch (uA) | 1 max | 0.058 | 0.015 | 0.015 | 0.41 | met |
+| shutdown_current at 85 C, stretch (uA) | 1 max | 0.28 | 0.053 | 0.053 | 0.66 | met |
 | sense_ratio_spread, 30 samples (%) | -5 to 5 | -3.6 to 3.8 (3 sigma) | | | | met |
-| ea_offset_spread, 30 samples (mV) | -10 to 10 | -4.7 to 3.8 (3 sigma) | | | | met |
-| peak_trip_spread, 30 samples (mA) | 60 to 105 | 60.7 to 86.3 (3 sigma) | | | | met |
+| ea_offset_spread, 30 samples (mV) | -10 to 10 | -4.7 to 5.5 (3 sigma) | | | | met |
+| peak_trip_spread, 30 samples (mA) | 60 to 105 | 55.6 to 89.4 (3 sigma) | | | | not met |
 | vco_clamp_spread, 30 samples (MHz) | 1.7 to 2.3 | 1.875 to 2.012 | | | | met |
 | zcd_trip_spread, 30 samples (mA) | -10 to 15 | -10.4 to 9.4 (3 sigma) | | | | not met |
 | vco_clamp, block (MHz) | 1.7 to 2.3 | 1.942 | 1.804 | 1.763 | 2.082 | met |
-| peak_floor, block (mA) | 70 to 95 | 82.0 | 75.6 | 74.0 | 89.2 | met |
-| handover_gain_ratio, block | 0.5 to 2 | 1.30 | 1.00 | 1.22 | 1.61 | met |
-| peak_delay, block (ns) | 30 max | 11.6 | 23.8 | 28.5 | 21.4 | met |
+| peak_floor, block (mA) | 70 to 95 | 82.0 | 75.5 | 74.0 | 89.2 | met |
+| handover_gain_ratio, block | 0.5 to 2 | 1.28 | 1.01 | 1.23 | 1.96 | met |
+| peak_delay, block (ns) | 30 max | 11.5 | 23.7 | 28.5 | 22.6 | met |
 | peak_false_trip, block | 0 | 0 | 0 | 0 | 0 | met |
-| peak_dcm_overshoot, block (mA) | 20 max | 17.7 | 14.6 | 15.5 | 10.5 | met |
+| peak_dcm_overshoot, block (mA) | 20 max | 17.2 | 14.6 | 15.5 | 15.2 | met |
 | zcd_trip_current, block (mA) | -10 to 15 | -1.5 | -12.3 | -5.8 | 6.5 | not met at ss_cold |
 | zcd_delay, block (ns) | 20 max | 30.4 | 35.9 | 31.6 | 28.4 | not met |
 | pwm_logic_sequences, failures | 0 | 0 | 0 | 0 | 0 | met |
-| pwm_blanking (ns) | 40 to 60 | 51.0 | 53.3 | 61.1 | 47.5 | not met at ss_hot |
+| pwm_blanking (ns) | 40 to 60 | 47.0 | 49.4 | 56.7 | 43.8 | met |
 | model_efficiency_1ma, model_agreement | | | | | | the model is not built |
 
-The SFM-to-PWM handover shows in the switching frequency: 126 to 188 kHz at 2 mA and 1.75 to 2.08 MHz at 50 mA, where the VCO is clamped. With the repaired peak comparator a pulse at the floor carries about 12 nC, so 30 mA already runs at the clamp (1.79 to 2.08 MHz). The planted faults set_dominant_latch and floor_mirror_slip are caught. zcd_replica_width can catch nothing while zcd_trip_current misses at ss_cold, and it is listed in pending.
+The SFM-to-PWM handover shows in the switching frequency: 116 to 161 kHz at 2 mA and 1.78 to 2.08 MHz at 50 mA, where the VCO is clamped. With the repaired peak comparator a pulse at the floor carries about 12 nC, so 30 mA already runs at the clamp (1.79 to 2.08 MHz). The planted faults set_dominant_latch and floor_mirror_slip are caught. zcd_replica_width can catch nothing while zcd_trip_current misses at ss_cold, and it is listed in pending.
 
 The power core in its own configuration (`signoff/power_core.toml`) passes: no DRC error, an LVS match, the sense ratio on the extracted core at every corner, and the broken sense-finger gate contact caught by LVS. The core measures 132.8 by 174.0 um. Its extraction adds 4.4 pF on sw (2.7 pF of it to pvin), 1.4 pF on gp, 0.67 pF on gn and 49 fF on sns. At 30 mA and tt (load_30ma, `signoff sim` with and without `--schematic`), the extracted core gives an efficiency of 92.35 % against 91.43 % with the core's schematic, which carries only its junctions, a diode time of 5.14 against 4.93 ns a cycle, and a worst gate voltage of 4.42 against 4.17 V. We have not traced why the efficiency rises with the extracted capacitance.
 
@@ -88,9 +88,9 @@ The power core in its own configuration (`signoff/power_core.toml`) passes: no D
 
 ![load_30ma at tt](doc/load_30ma_tt.png)
 
-The plot shows the last 4 us of load_30ma at tt (the `signoff sim` run of the results). The converter runs at the 2 MHz clamp with pulses near 100 mA, and between pulses the damping switch holds sw at vout.
+The plot shows the last 4 us of load_30ma at tt, from a `signoff sim` run of the earlier session (schematic, power core extracted), not redrawn for this circuit. The converter runs at the 2 MHz clamp with pulses near 100 mA, and between pulses the damping switch holds sw at vout.
 
-The table gives each bench's time points (ngspice's data rows) and the wall seconds of its run on one core, from the last `.ci/run` of the session, in which signoff ran eight runs at a time on 8 cores. That `.ci/run` took 34 min 12 s and 224 CPU minutes (user and system time) while two other runs shared the cores. A second `.ci/run` of the final commit on the idle machine took 29 min 30 s and 199 CPU minutes, just inside the aim of 30 minutes and 200 CPU minutes, so a 2-core machine needs about 100 minutes of the 120 that CI allows.
+The whole of CI (`.ci/run` on a clean clone of the commit that changed the circuit, with an empty HOME, on the idle 8-core machine) took 33 min 51 s and 226 CPU minutes, over the aim of 30 minutes and 200 CPU minutes (listed in `signoff/pending`). The ss_cold loop_gain run, which now runs through, and the 41 us load step added about 35 CPU minutes, and the driver's slower edges took some back. The bench table below is from the earlier session's run and has not been redone for this one.
 
 | Bench | Converter time | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
