@@ -24,7 +24,7 @@ rload load 0 40
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.gp) v(xdut.gn) v(sw) v(pvin) v(pgnd) v(bat) i(vpvin) i(vavin) i(vagnd) i(lout) v(xdut.xpeak.pg) v(xdut.xzero.rg) v(xdut.xdriver.dg) v(xdut.ve)
-tran 2n 16u 0 2n
+tran 2n 14u 0 2n
 wrdata wave.txt v(out) v(xdut.gp) v(xdut.gn) v(sw) v(pvin) v(pgnd) v(bat) i(vpvin) i(vavin) i(vagnd) i(lout) v(xdut.xpeak.pg) v(xdut.xzero.rg) v(xdut.xdriver.dg) v(xdut.ve)
 .endc
 .end

@@ -16,12 +16,12 @@ ren ensrc en 1k
 rload load 0 24
 
 * INJECTION
-* Four tones on a 50 kHz grid around the 65 kHz crossover, so the 20 us after the settle hold
-* whole periods of each. Phases are spread to keep the summed peak near twice one tone.
-vtone50k inj1 out sin(0 2m 50k 0 0 0)
-vtone100k inj2 inj1 sin(0 2m 100k 0 0 90)
-vtone150k inj3 inj2 sin(0 2m 150k 0 0 200)
-vtone200k sense inj3 sin(0 2m 200k 0 0 310)
+* Four tones on a 62.5 kHz grid around the 75 to 130 kHz crossover, so the 16 us after the
+* settle hold whole periods of each. Phases are spread to keep the summed peak near twice one tone.
+vtone62k inj1 out sin(0 2m 62.5k 0 0 0)
+vtone125k inj2 inj1 sin(0 2m 125k 0 0 90)
+vtone188k inj3 inj2 sin(0 2m 187.5k 0 0 200)
+vtone250k sense inj3 sin(0 2m 250k 0 0 310)
 
 * STARTING STATE
 .param ve_tt=1.486 ve_ss_cold=1.484 ve_ss_hot=1.651 ve_ff_hot=1.549
@@ -31,7 +31,7 @@ vtone200k sense inj3 sin(0 2m 200k 0 0 310)
 set wr_singlescale
 set wr_vecnames
 save v(out) v(sense)
-tran 2n 22u 0 2n
+tran 2n 18u 0 2n
 wrdata wave.txt v(out) v(sense)
 .endc
 .end

@@ -16,12 +16,12 @@ ren ensrc en 1k
 rload load 0 240
 
 * INJECTION
-* Four tones on a 20 kHz grid around the estimated 40 kHz crossover, so the 50 us after the
+* Four tones on a 25 kHz grid around the 36 kHz crossover at tt, so the 40 us after the
 * settle hold whole periods of each.
-vtone20k inj1 out sin(0 2m 20k 0 0 0)
-vtone40k inj2 inj1 sin(0 2m 40k 0 0 90)
-vtone60k inj3 inj2 sin(0 2m 60k 0 0 200)
-vtone80k sense inj3 sin(0 2m 80k 0 0 310)
+vtone25k inj1 out sin(0 2m 25k 0 0 0)
+vtone50k inj2 inj1 sin(0 2m 50k 0 0 90)
+vtone75k inj3 inj2 sin(0 2m 75k 0 0 200)
+vtone100k sense inj3 sin(0 2m 100k 0 0 310)
 
 * STARTING STATE
 .param ve_tt=0.88 ve_ss_cold=0.86 ve_ss_hot=0.87 ve_ff_hot=0.86
@@ -31,7 +31,7 @@ vtone80k sense inj3 sin(0 2m 80k 0 0 310)
 set wr_singlescale
 set wr_vecnames
 save v(out) v(sense)
-tran 2n 55u 0 2n
+tran 2n 45u 0 2n
 wrdata wave.txt v(out) v(sense)
 .endc
 .end

@@ -18,8 +18,8 @@ xldea ibea ibea avin avin sg13_hv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u
 xldzc ibzc ibzc avin avin sg13_hv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 
 * ERROR VOLTAGE AND OUTPUT SENSE
-* VE stays low, so the VCO idles, until the bias has settled.
-vve ve0 0 pwl(0 0.6 3u 0.6 3.05u 1.8)
+* VE stays low, so the VCO idles, until the bias has settled (0.6 to 0.8 us over the corners and crossings).
+vve ve0 0 pwl(0 0.6 1.5u 0.6 1.55u 1.8)
 rve ve0 ve 10k
 vvo vo0 0 1.2
 rvo vo0 vout 1k
@@ -37,8 +37,8 @@ cclk clk 0 20f ; pwm_logic input
 cset set 0 20f ; pwm_logic input
 crst rst 0 20f ; pwm_logic input
 
-.tran 1n 5.4u 0 5n
-.meas tran ta when v(clk)='vdd/2' rise=2 td=3u
-.meas tran tb when v(clk)='vdd/2' rise=4 td=3u
+.tran 1n 4u 0 5n
+.meas tran ta when v(clk)='vdd/2' rise=2 td=1.5u
+.meas tran tb when v(clk)='vdd/2' rise=4 td=1.5u
 .meas tran fclamp_mhz param='2/(tb - ta)/1e6'
 .end

@@ -134,18 +134,18 @@ xpub inb gpb pvin pvin sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xpuc inc gpb pvin pvin sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpus sns gpb pvin pvin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpeq ina gpb inb pvin sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnoz o1 pgc g agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnoz o1 pgc g agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xprl pgr pgc pvin pvin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnrl pgr pgc agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnozd o1 pgr o1 agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of xnoz, leaves part of its release kick to speed the first decision
+xnozd o1 pgr o1 agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xnoz, so its release kick cancels and o1 starts at g
 
 * COMMON-GATE INPUT
-xpca g g ina ina sg13_hv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 3 mV offset at 3 sigma
-xpcb o1 g inb inb sg13_hv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xnca g nb ca agnd sg13_hv_nmos w=6u l=10u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u ; 3 uA each, low gm/I for matching
-xncb o1 nb cb agnd sg13_hv_nmos w=6u l=10u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-xnsa ca en agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnsb cb en agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpca g g ina ina sg13_hv_pmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; large area, the pair sets most of the trip spread
+xpcb o1 g inb inb sg13_hv_pmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xnca g nb ca agnd sg13_hv_nmos w=12u l=10u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; 6 uA each, long for matching
+xncb o1 nb cb agnd sg13_hv_nmos w=12u l=10u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+xnsa ca en agnd agnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xnsb cb en agnd agnd sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * O1 CLAMP
 * A replica of g on the gain-stage tap sets a knee for o1 just above its trip level. Without
@@ -154,7 +154,7 @@ xpcr cref cref inc inc sg13_hv_pmos w=2.7u l=4u ng=1 as=0.92p ad=0.92p ps=6.08u 
 xpck cgate cgate cref cref sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xnck cgate nb csink agnd sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.5 uA
 xnsk csink en agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpcl cdrain cgate o1 o1 sg13_hv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 0.15 uA with o1 at cref
+xpcl cdrain cgate o1 o1 sg13_hv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 0.3 uA with o1 at cref
 xncl cdrain pgb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; open during the hold, whose switch would pass the clamp current
 
 * GAIN STAGE
@@ -162,6 +162,8 @@ xps2 o2 o1 inc inc sg13_hv_pmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.4
 xns2 o2 nb c2 agnd sg13_hv_nmos w=12u l=10u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; 6 uA
 xns2s c2 en agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnoff o2 runb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xns3s o2 pgc c3 agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds o2 low while o1 is tied to g, where ps2 nears 6 uA at 3.3 V
+xns3 c3 nb agnd agnd sg13_hv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA, a small gate so that its edges stay off nb
 
 * OUTPUT
 xpob ob o2 avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -204,6 +206,7 @@ cwr1o r1o agnd 3f ; estimate
 cwob ob agnd 3f ; estimate
 cwo2 o2 agnd 3f ; estimate
 cwc2 c2 agnd 3f ; estimate
+cwc3 c3 agnd 3f ; estimate
 cwca ca agnd 3f ; estimate
 cwcb cb agnd 3f ; estimate
 cwf1 f1 agnd 3f ; estimate

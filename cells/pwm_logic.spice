@@ -35,14 +35,12 @@ xioutn hs_on hsb agnd agnd sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p 
 xioutp hs_on hsb avin avin sg13_hv_pmos w=4.8u l=0.4u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u ; drives the 50 fF driver input in 1 ns
 
 * BLANKING DELAY
-xdp dtop hsb avin avin sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdr dtop dly agnd rppd w=0.5u l=100u ; 47 ns at tt with the 10 fF node shunt, detector threshold near two thirds of avin
-xdn dly hsb agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; empties the capacitor within a few ns
-xdc dly agnd cap_cmim w=20u l=20u ; 0.6 pF, 2 pC a cycle from avin
-xidetn detb dly agnd agnd sg13_hv_nmos w=0.6u l=4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long and weak, so the threshold sits high
-xidetp detb dly avin avin sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; threshold falls at low avin and ss, cancelling slow RC
-xidet2n det detb agnd agnd sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xidet2p det detb avin avin sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xdp dly hs avin avin sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdr dly dbot agnd rppd w=0.5u l=225u ; 49 ns at tt with the 10 fF node shunt
+xdn dbot hs agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdc agnd dly agnd agnd sg13_hv_nmos w=10u l=12u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; gate oxide in place of cmim, which would follow the rppd corner
+xidetn det dly agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xidetp det dly avin avin sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; near balance, so the trip stays near half of avin at every supply
 xgblna blanki hs gbl_s agnd sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xgblnb gbl_s det agnd agnd sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xgblpa blanki hs avin avin sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
@@ -89,9 +87,8 @@ cwgclr_s1 gclr_s1 agnd 3f ; estimate
 cwgclr_s2 gclr_s2 agnd 3f ; estimate
 cwghs_n ghs_n agnd 3f ; estimate
 cwghs_p ghs_p agnd 3f ; estimate
-cwdtop dtop agnd 3f ; estimate
+cwdbot dbot agnd 3f ; estimate
 cwdly dly agnd 3f ; estimate
-cwdetb detb agnd 3f ; estimate
 cwdet det agnd 3f ; estimate
 cwgbl_s gbl_s agnd 3f ; estimate
 cwblankb blankb agnd 3f ; estimate

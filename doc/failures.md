@@ -51,12 +51,14 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 
 - **Operating point failed at ss_cold in the loop decks.** With VE started at 1.2 V, the operating point of loop_gain and loop_gain_5ma failed at ss_cold (gmin and source stepping), while load_50ma with the same starting state converged. The transient fallback started the converter from 0 V, and a 22 us run gave a phase margin of 0.8 degrees on an output that never rose. A 1 Tohm shunt from every node to ground (rshunt, 1 pA a volt) makes every converter deck converge at every corner, so the 1.1 V floor on VE and the ss_cold exception in load_30ma are gone. The starting state is now one file, benches/start.inc, fed by each deck's four VE values.
 - **Pin ring held the time step near 20 ps.** With 1 nH in pvin and pgnd, the die's few pF between them rang near 2 GHz through the whole on-time, and the dead time alone took about 340 time points a cycle (load_30ma, tt, scratch run of 6 us: 22 875 points). A damped on-die decoupling of 50 pF in series with about 8 ohm cut the points by 13 % and lowered the largest gate voltage of that run from 4.42 to 4.26 V. With the new driver, though, the low side no longer turned on at ff_hot (load_30ma: 37 ns of body-diode time a cycle, efficiency 85.8 % against 90.3 % without it), so the decoupling is not in the design. The cost fell instead with the driver's slower edges.
+- **Looser tolerances still stop at bat.** In this round reltol 1e-3 or 3e-4, trapezoidal integration, a 1 ns maximum step with reltol 1e-3 and chgtol 1e-13 or 3e-13 stopped load_30ma at tt within 0.5 to 1.6 us. With every node saved, each stop followed a 2 ns step onto a regenerative edge (the VCO reset latch, the peak comparator's output stage). Newton failed there, the step was cut by eight at each retry, and below a picosecond the 10 uF input capacitor (C over the step) swamped the matrix, so bat is named. The tolerances stay (Attempts at the sign-off budget).
 - **Switching edges counted twice.** With the slower gate edges of the driver, gp can cross half the supply twice within 0.1 ns on its Miller plateau, and the measure counted a short extra cycle that held only the valley current. At 100 mA one such edge turned a peak spread of about 6 % into 22.3 %. The edge finder now needs the gate to leave a band of a quarter of the supply on both sides before it counts another edge.
 
 ## pwm_logic
 
 - **Blanking spread.** The blanking time spread from 31 to 52 ns over the corners, from the RC corners and a balanced detector. The detector is now skewed so that its threshold falls at low avin and at ss, which cancels the RC spread (41.7 to 58.7 ns).
 - **Blanking of 61.1 ns at ss_hot.** With the 10 fF solver shunt the RC band sat about 4 ns high. The blanking resistor is now 100 um, for 43.8 to 56.7 ns over the corners.
+- **Blanking outside its window at the crossings.** rppd and cmim each move about 10 % in the same direction with the passive corner, so the RC alone nearly filled the 40 to 60 ns window, and the crossings read 35.8 to 62.4 ns. The capacitor is now the gate of a 10/12 um hv NMOS, whose oxide follows the transistor corner, and a near-balanced detector trips at 0.45 to 0.48 of avin at every supply (44.8 to 54.3 ns at the four corners and the five crossings).
 
 ## driver
 
