@@ -51,7 +51,7 @@ The plan was reviewed by reading and hand calculation before any circuit existed
      - One 150 us converter transient may take 9 minutes, and CI may miss 30 minutes.
      - Serious
      - Loaded benches start from their steady state and run 30 to 40 us. The CPU time of each bench is recorded in the README.
-     - The CI log. See R14: the whole of CI took 29 min 30 s and 199 CPU minutes on the idle 8-core machine (met, narrowly).
+     - The CI log. See R14: the whole of CI took 40 min 0 s and 271 CPU minutes with other runs sharing the cores (open, pending).
    * - R9
      - The gate-charge and body-diode lines of the loss budget were too low.
      - Minor
@@ -106,42 +106,42 @@ The first converter on transistors was reviewed the same way, with its runs at h
      - The peak comparator left its operating point while the high side was off and needed about 95 ns after turn-on at ss_cold, against 50 ns of blanking, so the inductor peaked at 175 to 180 mA instead of the 80 mA floor.
      - Serious
      - Both inputs are held near pvin by pass devices from sw and the sense-FET drain and by pull-ups while the high side is off, and the floor and slope sinks run with the high side only. A clamp of o1 referenced to a replica of g keeps DCM pulses from lagging.
-     - peak_delay (delay_ns, false_trips, dcm_overshoot_ma) at every corner and load_2ma (peak_ma), with project rows. Met in the block bench at every corner: delay 11.6 to 28.5 ns, no false trip, DCM overshoot 10.5 to 17.7 mA. At 2 mA the inductor peaks at 85.5 to 91.3 mA (row 70 to 109 mA). The delay and overshoot miss at the ss, 85 C, 3.3 V crossing (Corner crossings).
+     - peak_delay (delay_ns, false_trips, dcm_overshoot_ma) at every corner and load_2ma (peak_ma), with project rows. Met in the block bench at every corner: delay 19.3 to 23.1 ns, no false trip, DCM overshoot 7.1 to 18.2 mA. At 2 mA the inductor peaks at 91.4 to 102.1 mA (row 70 to 109 mA). At the crossings the comparator trips at idle at ff, 85 C, wcs and overshoots by 23.8 mA at ss, 85 C, 3.3 V (Corner crossings, pending).
    * - R14
      - load_30ma wrote 61 500 time points in 30 us, held near 1 ns by the undamped sw ring, and a longer maximum step or reltol=1e-3 stopped with timestep too small.
      - Serious
      - A damping switch (100/0.45 um NMOS and about 200 ohm of rppd) joins sw to vout while both switches are off. The stops came from regenerative comparator edges reached on long steps, so the converter decks use a 2 ns maximum step, checked against 1 ns (Design failures, converter benches).
-     - Every converter bench, time points and run seconds in the README. The damping holds sw at vout between pulses. A converter run writes about 4000 time points a microsecond at the 2 MHz clamp, and the whole of CI took 29 min 30 s and 199 CPU minutes on the idle 8-core machine, just inside 30 minutes and 200 CPU minutes (34 min 12 s and 224 CPU minutes when other runs shared the cores). Met, narrowly.
+     - Every converter bench, time points and run seconds in the README. The damping holds sw at vout between pulses. Looser tolerances stop the converter at regenerative edges, so the cost came down through shorter loop and load windows (Attempts at the sign-off budget). The CI of commit 4f2835c took 40 min 0 s and 271 CPU minutes with other runs sharing the cores, over 30 minutes and 200 CPU minutes. Open (pending).
    * - R15
      - The loop-gain bench sat outside CI, and the type-II values gave an estimated 44 to 49 degrees at 50 mA.
      - Serious
      - loop_gain (50 mA, tones at 40 to 160 kHz, 25 us window) runs at every corner and loop_gain_5ma (10 to 40 kHz, 100 us) at tt. The repaired threshold has about a fifth of the old modulator gain, so the network is retuned to a midband gain of 30 (15 kOhm divider units, Rz 1.8 MOhm, Cz 6.8 pF, Cp 0.22 pF) instead of the review's 1.8 MOhm, 28 pF and 0.3 pF over 300 kOhm, which would cross near 13 kHz.
-     - loop_gain (phase_margin_deg) and loop_gain_5ma (phase_margin_5ma_deg). The two-stage amplifier gave 28.1 degrees at tt and 12.2 at ss_hot, because its closed-loop pole at a noise gain of 31 sat near the crossover. The amplifier is now an OTA driving Rz (1.3 MOhm) and Cz (8.7 pF) to ground. Met in the sign-off run: 59.2 to 65.7 degrees at every corner, 60.5 degrees at 5 mA and tt (Attempts at the phase margin at 50 mA).
+     - loop_gain (phase_margin_deg, tones on a 62.5 kHz grid, 16 us window) at every corner and loop_gain_5ma (25 kHz grid, 40 us) at tt, the other corners by make long. The amplifier is an OTA driving Rz (1.3 MOhm) and Cz (8.7 pF) to ground. Met in the sign-off run: 56.2 to 76.9 degrees at 50 mA, 63.8 degrees at 5 mA and tt, and 52.0 to 62.1 degrees at 5 mA at the other corners by make long (Attempts at the phase margin at 50 mA).
    * - R16
      - The foldback sink stole current from the spill mirror's input, so the peak threshold rose while vout was low (an estimated 380 mA first pulse).
      - Serious
      - The foldback current is returned into the charging node only, and the spill output is cut while more than half of the foldback current flows.
-     - startup_en (startup_vout_us, peak_il_ma) by make long. Not run this session; the start-up rows are in pending.
+     - startup_en (startup_vout_us, peak_il_ma) by make long. With the cells before this round's comparator changes, tt gave 95.0 us and a 418.6 mA first peak against the 300 mA row, and ss_cold 133.5 us and 242.8 mA. Open (pending).
    * - R17
      - The floor followed the beta-multiplier current, an estimated 62 mA at ss_cold and 107 mA at ff_hot.
      - Serious
      - The floor reference is a gate-source voltage over rppd, copied forty times, and the block benches take their bias from the bias cell.
-     - vco_peak (floor_ma) and bias_startup (ib_ua), with project rows at every corner. Met at every corner: floor 74.0 to 89.2 mA, bias current 1.56 to 2.77 uA. The floor misses at two crossings (95.1 and 67.9 mA), because it follows the passive corner.
+     - vco_peak (floor_ma) and bias_startup (ib_ua), with project rows at every corner. Met at every corner: floor 77.1 to 93.6 mA, bias current 1.56 to 2.77 uA. The floor misses at the ss, -20 C, bcs crossing (98.5 mA), because it follows the passive corner (pending).
    * - R18
      - The zero-current comparator's 4/1 um inputs had about 12 mV of offset at 3 sigma against a 5.6 mV signal.
      - Serious
-     - 48/4 um inputs and 6/6 um mirrors, with the input and reference branches kept on and cmp precharged to the trip level.
-     - zcd_trip (trip_ma, delay_ns) at every corner and zcd_trip_match (30 samples). The mismatch row misses by 0.4 mA (3 sigma -10.4 to 9.4 mA at tt), the trip current at ss_cold (-12.3 mA) and the delay at every corner (28.4 to 35.9 ns). Open (pending).
+     - A 96/2 um input pair and reference with cascodes and 6/6 um mirrors, the input and reference branches kept on and cmp precharged to the trip level.
+     - zcd_trip (trip_ma, delay_ns) at every corner and zcd_trip_match (30 samples). The cell is now cascoded, with a 60 uA second stage that runs only while the replica is closed and no positive feedback. Met: trip -7.0 to 5.2 mA, delay 16.0 to 18.9 ns, -9.3 to 11.3 mA at 3 sigma, and both rows at every crossing. The narrow-replica fault is caught.
    * - R19
      - The 10 fF solver shunt on every node added to the cells' own estimates and moved the blanking at ss_hot from 58.7 to 64.7 ns.
      - Minor
-     - Every net has one estimate in its cell. The shunt stays as the solver's, with its written reason, because the converter transients stop without it or with 3 fF. The blanking resistor is 110 um.
-     - pwm_logic (blank_ns) at every corner, with the shunt. 47.5 to 61.1 ns, so the row misses at ss_hot by 1.1 ns with the shunt. Open (pending).
+     - Every net has one estimate in its cell. The shunt stays as the solver's, with its written reason, because the converter transients stop without it or with 3 fF. The blanking delay is a 225 um rppd into the gate of a 10/12 um hv NMOS, read by a near-balanced inverter.
+     - pwm_logic (blank_ns) at every corner, with the shunt. The blanking capacitor is now hv NMOS gate oxide, precharged to avin and discharged through rppd, so the passive corner moves only the resistor. Met: 44.8 to 53.9 ns at the corners and 44.8 to 54.3 ns at the crossings.
    * - R20
      - sw fell to -1.75 V at each high-side turn-off with no pin inductance on the board, and the gates already sat at the 3.3 V limit at 3.3 V.
      - Serious
      - 1 nH in each of pvin, pgnd and sw on the board. The converter benches print the largest gate voltage of the switches and of the devices on sw (pass gates, replica, damping switch). The high side turns off through a quarter of its old pull-up.
-     - load_50ma (gate_max_v), project row at 3.3 V. 3.1 to 3.2 V at ss_cold and ss_hot, 4.32 V at tt and 4.68 V at ff_hot, set by the dead-time drop of sw added to pvin (5.7 V with the old turn-off). Open (pending).
+     - load_30ma, load_50ma and load_2ma (gate_max_v), project row at 3.3 V. 3.03 to 3.25 V at tt, ss_cold and ss_hot, and 3.59 V at ff_hot, where every pair that swings the full 3.3 V supply reaches it in steady state. Open (pending).
    * - R21
      - With en tied to avin the latches were never reset while the supply rose.
      - Serious
@@ -151,7 +151,7 @@ The first converter on transistors was reviewed the same way, with its runs at h
      - iq_ua counted only avin, not what the peak comparator draws from pvin and sw.
      - Minor
      - The controller current is the larger of what avin supplies and what returns through agnd.
-     - load_2ma and load_30ma (iq_ua). Met: 60.4 uA at 2 mA and tt (row 130 uA), 47.9 to 77.5 uA over the corners.
+     - load_2ma and load_30ma (iq_ua). Met: 70.6 uA at 2 mA and tt (row 130 uA). The zero-current comparator's faster stage added about 9 uA.
    * - R23
      - A stray log file at the root, stray characters after three status cells here, no title line in ea_offset, and no ss_cold column in the README.
      - Minor
@@ -161,4 +161,4 @@ The first converter on transistors was reviewed the same way, with its runs at h
      - Every deck started VE from one guessed value, and the output drifted by 25 mV over a 45 us window.
      - Serious
      - Each deck starts VE from the value that its load settles to at the corner, chosen by alterparam from the supply and temperature, and prints the drift of the cycle-averaged output across its window.
-     - load_2ma, load_30ma and load_50ma (drift_mv), project rows of 3.6 mV. Met at every corner after the windows of load_30ma and load_50ma were moved to start at 6 us: drift -0.9 to 0.5 mV at 2 mA, -0.9 to 3.3 mV at 30 mA, -2.5 to 1.8 mV at 50 mA.
+     - load_2ma, load_30ma and load_50ma (drift_mv), project rows of 3.6 mV. Met at every corner with windows from 10, 4 and 4 us: drift -1.6 to 0.1 mV at 2 mA, -0.9 to 0.9 mV at 30 mA, -0.6 to 0.5 mV at 50 mA.

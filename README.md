@@ -34,53 +34,55 @@ The top level `cells/buck.spice` only wires the eight leaf cells (bias, error_am
 
 ## Results
 
-Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only). The figures come from the sign-off run of `signoff/appvane.toml` by the `.ci/run` of commit 5f6a042, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list) for the models configuration and SIGNOFF PASS for the power core. The board has 1 nH in each of pvin, pgnd and sw. Rows not met are in `signoff/pending` with their figures and reasons.
+Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only). The figures come from the sign-off run of `signoff/appvane.toml` by the `.ci/run` of commit 4f2835c, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list) for the models configuration and SIGNOFF PASS for the power core. The board has 1 nH in each of pvin, pgnd and sw. Rows not met are in `signoff/pending` with their figures and reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| regulates_typical, vout at 30 mA (V) | 1.164 to 1.236 | 1.2011 | | | | met |
-| regulates, vout at 30 mA (V) | 1.164 to 1.236 | 1.2011 | 1.2000 | 1.1998 | 1.2017 | met |
-| efficiency_30ma (%) | 82 min | 92.49 | 92.22 | 91.11 | 90.29 | met |
-| efficiency_30ma_typical, stretch (%) | 90 min | 92.49 | | | | met |
-| vout_2ma (V) | 1.164 to 1.236 | 1.2021 | 1.2010 | 1.2014 | 1.2030 | met |
-| ripple_2ma (mV) | 25 max | 3.99 | 4.21 | 4.37 | 4.31 | met |
-| fsw_2ma (kHz) | 500 max | 133.3 | 116.0 | 122.5 | 161.3 | met |
-| iq_controller at 2 mA (uA) | 130 max | 61.3 | | | | met (row at tt) |
-| period_spread_2ma (%) | 20 max | 6.6 | 1.5 | 8.2 | 12.1 | met |
-| peak_2ma (mA) | 70 to 109 | 98.2 | 91.1 | 90.5 | 90.3 | met |
-| vout_50ma (V) | 1.164 to 1.236 | 1.2010 | 1.1999 | 1.1993 | 1.2013 | met |
-| ripple_50ma (mV) | 10 max | 2.48 | 2.38 | 2.67 | 2.45 | met |
-| fsw_50ma (MHz) | 1.7 to 2.3 | 1.940 | 1.803 | 1.781 | 2.083 | met |
-| window drift at 2, 30 and 50 mA (mV) | -3.6 to 3.6 | -0.6, -0.1, 0.0 | -0.5, 0.1, -0.1 | -0.1, 0.3, 0.3 | -1.4, -0.4, -0.1 | met |
-| gate_voltage at 50 mA (V) | 3.3 max | 3.24 | 3.24 | 3.07 | 3.59 | not met at ff_hot |
-| step_undershoot, 5 to 50 mA (mV) | 40 max | 20.9 | 20.6 | 27.5 | 22.4 | met |
-| step_recovery (us) | 30 max | 12.1 | 13.7 | 19.4 | 10.0 | met |
-| loop_phase_margin at 50 mA (deg) | 45 min | 60.5 | 59.6 | 59.2 | 65.7 | met |
-| loop_phase_margin_5ma (deg) | 45 min | 60.5 | | | | met (row at tt) |
-| ccm_vout at 100 mA and 2.2 V (V) | 1.164 to 1.236 | 1.2004 | | | | met (row at tt) |
-| ccm_peak_spread at 100 mA and 2.2 V (%) | 5 max | 0.76 | | | | met (row at tt) |
+| regulates_typical, vout at 30 mA (V) | 1.164 to 1.236 | 1.2019 |  |  |  | met |
+| regulates, vout at 30 mA (V) | 1.164 to 1.236 | 1.2019 | 1.2003 | 1.2000 | 1.2024 | met |
+| efficiency_30ma (%) | 82 min | 92.44 | 92.48 | 91.14 | 89.80 | met |
+| efficiency_30ma_typical, stretch (%) | 90 min | 92.44 |  |  |  | met |
+| vout_2ma (V) | 1.164 to 1.236 | 1.2022 | 1.2010 | 1.2015 | 1.2031 | met |
+| ripple_2ma (mV) | 25 max | 4.40 | 4.36 | 4.42 | 4.74 | met |
+| fsw_2ma (kHz) | 500 max | 121.0 | 112.2 | 119.8 | 144.9 | met |
+| iq_controller at 2 mA (uA) | 130 max | 70.6 |  |  |  | met (row at tt) |
+| period_spread_2ma (%) | 20 max | 5.9 | 1.7 | 8.8 | 11.1 | met |
+| peak_2ma (mA) | 70 to 109 | 102.1 | 91.9 | 91.4 | 93.9 | met |
+| vout_50ma (V) | 1.164 to 1.236 | 1.2009 | 1.2001 | 1.1996 | 1.2024 | met |
+| ripple_50ma (mV) | 10 max | 2.95 | 2.39 | 3.08 | 3.00 | met |
+| fsw_50ma (MHz) | 1.7 to 2.3 | 1.940 | 1.804 | 1.784 | 2.083 | met |
+| window drift at 2, 30 and 50 mA (mV) | -3.6 to 3.6 | -0.8, -0.3, 0.2 | -0.6, 0.2, 0.0 | 0.1, 0.9, 0.5 | -1.6, -0.9, -0.6 | met |
+| gate_voltage at 50 mA (V) | 3.3 max | 3.25 | 3.03 | 3.07 | 3.59 | not met at ff_hot |
+| step_undershoot, 5 to 50 mA (mV) | 40 max | 20.9 | 20.4 | 27.2 | 21.7 | met |
+| step_recovery (us) | 30 max | 12.4 | 13.4 | 19.4 | 10.1 | met |
+| loop_phase_margin at 50 mA (deg) | 45 min | 56.4 | 68.1 | 56.2 | 76.9 | met |
+| loop_phase_margin_5ma (deg) | 45 min | 63.8 |  |  |  | met (row at tt) |
+| ccm_vout at 100 mA and 2.2 V (V) | 1.164 to 1.236 | 1.2002 |  |  |  | met (row at tt) |
+| ccm_peak_spread at 100 mA and 2.2 V (%) | 5 max | 0.74 |  |  |  | met (row at tt) |
 | bias_startup, fast ramp / slow ramp / en (us) | 20 max | 0.45 / 0.02 / 0.70 | 0.58 / 0.02 / 0.78 | 0.55 / 0.02 / 0.76 | 0.28 / 0.02 / 0.59 | met |
 | bias_current (uA) | 1.4 to 3.0 | 2.07 | 1.56 | 2.00 | 2.77 | met |
 | bias_ready_early | 0 | 0 | 0 | 0 | 0 | met |
-| shutdown_current at 85 C, stretch (uA) | 1 max | 0.28 | 0.053 | 0.053 | 0.66 | met |
+| shutdown_current at 85 C, stretch (uA) | 1 max | 0.18 | 0.036 | 0.036 | 0.47 | met |
 | sense_ratio_spread, 30 samples (%) | -5 to 5 | -3.6 to 3.8 (3 sigma) | | | | met |
 | ea_offset_spread, 30 samples (mV) | -10 to 10 | -4.7 to 5.5 (3 sigma) | | | | met |
-| peak_trip_spread, 30 samples (mA) | 60 to 105 | 55.6 to 89.4 (3 sigma) | | | | not met |
-| vco_clamp_spread, 30 samples (MHz) | 1.7 to 2.3 | 1.875 to 2.012 | | | | met |
-| zcd_trip_spread, 30 samples (mA) | -10 to 15 | -10.4 to 9.4 (3 sigma) | | | | not met |
+| peak_trip_spread, 30 samples (mA) | 60 to 105 | 66.9 to 85.2 (3 sigma) | | | | met |
+| vco_clamp_spread, 30 samples (MHz) | 1.7 to 2.3 | 1.874 to 2.010 | | | | met |
+| zcd_trip_spread, 30 samples (mA) | -10 to 15 | -9.3 to 11.3 (3 sigma) | | | | met |
 | vco_clamp, block (MHz) | 1.7 to 2.3 | 1.942 | 1.804 | 1.763 | 2.082 | met |
-| peak_floor, block (mA) | 70 to 95 | 82.0 | 75.5 | 74.0 | 89.2 | met |
-| handover_gain_ratio, block | 0.5 to 2 | 1.28 | 1.01 | 1.23 | 1.96 | met |
-| peak_delay, block (ns) | 30 max | 11.5 | 23.7 | 28.5 | 22.6 | met |
+| peak_floor, block (mA) | 70 to 95 | 85.4 | 78.1 | 77.1 | 93.6 | met |
+| handover_gain_ratio, block | 0.5 to 2 | 1.22 | 0.97 | 1.18 | 1.86 | met |
+| peak_delay, block (ns) | 30 max | 21.0 | 21.0 | 23.1 | 19.3 | met |
 | peak_false_trip, block | 0 | 0 | 0 | 0 | 0 | met |
-| peak_dcm_overshoot, block (mA) | 20 max | 17.2 | 14.6 | 15.5 | 15.2 | met |
-| zcd_trip_current, block (mA) | -10 to 15 | -1.5 | -12.3 | -5.8 | 6.5 | not met at ss_cold |
-| zcd_delay, block (ns) | 20 max | 30.4 | 35.9 | 31.6 | 28.4 | not met |
+| peak_dcm_overshoot, block (mA) | 20 max | 18.2 | 12.8 | 13.6 | 7.1 | met |
+| zcd_trip_current, block (mA) | -10 to 15 | 0.4 | -7.0 | -2.0 | 5.2 | met |
+| zcd_delay, block (ns) | 20 max | 17.4 | 18.9 | 16.0 | 16.4 | met |
 | pwm_logic_sequences, failures | 0 | 0 | 0 | 0 | 0 | met |
-| pwm_blanking (ns) | 40 to 60 | 47.0 | 49.4 | 56.7 | 43.8 | met |
+| pwm_blanking (ns) | 40 to 60 | 49.2 | 53.9 | 52.3 | 44.8 | met |
 | model_efficiency_1ma, model_agreement | | | | | | the model is not built |
 
-The SFM-to-PWM handover shows in the switching frequency: 116 to 161 kHz at 2 mA and 1.78 to 2.08 MHz at 50 mA, where the VCO is clamped. With the repaired peak comparator a pulse at the floor carries about 12 nC, so 30 mA already runs at the clamp (1.79 to 2.08 MHz). The planted faults set_dominant_latch and floor_mirror_slip are caught. zcd_replica_width can catch nothing while zcd_trip_current misses at ss_cold, and it is listed in pending.
+The SFM-to-PWM handover shows in the switching frequency: 112 to 145 kHz at 2 mA and 1.78 to 2.08 MHz at 50 mA, where the VCO is clamped. With the repaired peak comparator a pulse at the floor carries about 12 nC, so 30 mA already runs near the clamp (1.76 to 2.08 MHz). The planted faults set_dominant_latch, floor_mirror_slip and zcd_replica_width are caught.
+
+The phase margin at 50 mA reads 56.2 to 76.9 degrees with the tones on the 62.5 kHz grid, against 59.2 to 65.7 degrees with the 50 kHz grid of the run before. Both the tone grid and the comparators changed between the two runs, and the margin is interpolated between tones an octave apart, so we take the figures as good to several degrees. Every corner keeps at least 11 degrees over the 45-degree row.
 
 The power core in its own configuration (`signoff/power_core.toml`) passes: no DRC error, an LVS match, the sense ratio on the extracted core at every corner, and the broken sense-finger gate contact caught by LVS. The core measures 132.8 by 174.0 um. Its extraction adds 4.4 pF on sw (2.7 pF of it to pvin), 1.4 pF on gp, 0.67 pF on gn and 49 fF on sns. At 30 mA and tt (load_30ma, `signoff sim` with and without `--schematic`), the extracted core gives an efficiency of 92.35 % against 91.43 % with the core's schematic, which carries only its junctions, a diode time of 5.14 against 4.93 ns a cycle, and a worst gate voltage of 4.42 against 4.17 V. We have not traced why the efficiency rises with the extracted capacitance.
 
@@ -90,25 +92,25 @@ The power core in its own configuration (`signoff/power_core.toml`) passes: no D
 
 The plot shows the last 4 us of load_30ma at tt, from a `signoff sim` run of the earlier session (schematic, power core extracted), not redrawn for this circuit. The converter runs at the 2 MHz clamp with pulses near 100 mA, and between pulses the damping switch holds sw at vout.
 
-The whole of CI (`.ci/run` on a clean clone of the commit that changed the circuit, with an empty HOME, on the idle 8-core machine) took 33 min 51 s and 226 CPU minutes, over the aim of 30 minutes and 200 CPU minutes (listed in `signoff/pending`). The ss_cold loop_gain run, which now runs through, and the 41 us load step added about 35 CPU minutes, and the driver's slower edges took some back. The bench table below is from the earlier session's run and has not been redone for this one.
+The whole of CI (`.ci/run` on a clean clone of commit 4f2835c, with an empty HOME) took 40 min 0 s and 271 CPU minutes, over the aim of 30 minutes and 200 CPU minutes (listed in `signoff/pending`). Fifteen runs of the long benches (`benches/long.toml`) and of the crossings shared the 8 cores at the lowest priority during that run, so the figures are not from an idle machine. The shorter windows of the loop and load decks cut the time points of the whole run by 7 % (2.12 million against 2.28 million), while the run seconds a point rose from 5.7 to 7.5 ms against the idle run of commit 5f6a042 (33 min 51 s, 226 CPU minutes). At the idle rate the same points would cost about 200 CPU minutes before the work outside the simulator. The looser solver tolerances that would cut the points further stop the converter at regenerative edges (Attempts at the sign-off budget).
 
 | Bench | Converter time | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| load_2ma | 60 us | 46 487 rows, 302 s | 45 782, 305 s | 43 856, 278 s | 48 263, 334 s |
-| load_30ma | 16 us | 63 125, 610 s | 60 172, 573 s | 55 703, 521 s | 61 859, 591 s |
-| load_50ma | 14 us | 55 661, 535 s | 48 718, 453 s | 44 753, 425 s | 54 201, 523 s |
-| load_step | 31 us | 84 969, 767 s | 76 422, 665 s | 67 776, 592 s | 83 871, 764 s |
-| loop_gain | 27 us | 107 499, 1021 s | stops at 1.6 us (4 250, 54 s) | 87 995, 792 s | 104 880, 953 s |
-| loop_gain_5ma | 55 us | 66 799, 495 s | | | |
-| ccm_100ma, 2.2 V | 12 us | 39 024, 358 s | | | |
-| shutdown | 4 us | 408, 5 s | 408, 5 s | 408, 4 s | 408, 6 s |
-| vco_peak | 2 runs | 11 454, 52 s | 11 000, 137 s | 10 292, 45 s | 11 806, 50 s |
-| peak_delay | 2 runs | 6 627, 18 s | 6 381, 37 s | 6 136, 16 s | 6 782, 16 s |
-| zcd_trip | 7.6 us | 9 414, 18 s | 9 853, 28 s | 9 373, 17 s | 9 007, 16 s |
-| bias_startup | 3 runs | 10 368, 18 s | 10 356, 17 s | 10 323, 16 s | 10 352, 18 s |
-| pwm_logic | 2 us | 21 380, 17 s | 21 127, 17 s | 20 938, 16 s | 21 395, 18 s |
+| load_2ma | 60 us | 44 448, 279 s | 43 281, 269 s | 41 897, 243 s | 47 243, 330 s |
+| load_30ma | 14 us | 53 451, 515 s | 51 656, 502 s | 47 690, 460 s | 56 024, 554 s |
+| load_50ma | 12 us | 46 647, 461 s | 42 435, 417 s | 39 396, 377 s | 47 792, 486 s |
+| load_step | 41 us | 127 989, 1396 s | 114 293, 1229 s | 107 422, 1177 s | 132 385, 1469 s |
+| loop_gain | 18 us | 69 935, 804 s | 64 157, 739 s | 60 438, 711 s | 72 609, 878 s |
+| loop_gain_5ma | 45 us | 47 186, 401 s |  |  |  |
+| ccm_100ma, 2.2 V | 12 us | 39 666, 432 s |  |  |  |
+| shutdown | 4 us | 408, 6 s | 408, 7 s | 408, 5 s | 408, 8 s |
+| vco_peak | 3 runs | 18 200, 105 s | 17 081, 103 s | 16 145, 77 s | 18 650, 99 s |
+| peak_delay | 2 runs | 6 497, 18 s | 6 358, 16 s | 6 141, 15 s | 6 424, 16 s |
+| zcd_trip | 7.6 us | 9 308, 24 s | 9 733, 25 s | 9 289, 25 s | 8 978, 25 s |
+| bias_startup | 3 runs | 10 373, 22 s | 10 353, 18 s | 10 323, 17 s | 10 354, 17 s |
+| pwm_logic | 2 us | 21 383, 16 s | 21 127, 17 s | 20 910, 16 s | 21 375, 17 s |
 
-The 30-sample mismatch benches at tt took 8 s (sense_match), 52 s (ea_offset), 123 s (peak_trip_match), 237 s (zcd_trip_match) and 470 s (vco_clamp_match) in all. A converter run writes about 4000 time points a microsecond at the 2 MHz clamp and about 800 at 2 mA, at roughly 10 ms a point.
+The seconds are those of each run in the sign-off run above, from the start of its deck to the end of its log. The 30-sample mismatch benches at tt took 9 s (sense_match), 54 s (ea_offset), 133 s (peak_trip_match), 296 s (zcd_trip_match) and 577 s (vco_clamp_match) in all.
 
 ## Using it
 
@@ -119,7 +121,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make sim` | Runs load_30ma at the typical corner and writes `doc/load_30ma_tt.png` (vout, inductor current and sw) |
 | `make layout` | Draws the power-stage core from the kit's PCells into `build/layout/power_core.gds` and extracts it (Magic, capacitance only) into `build/layout/power_core.spice` |
 | `make test` | Runs the measurement tests (pytest), `make layout`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make long` | Runs what CI holds at tt only, or not at all, at every corner: loop_gain_5ma, ccm_100ma and startup_en (`benches/long.toml`) |
+| `make long` | Runs what CI holds at tt only, or not at all, at every corner: loop_gain_5ma, ccm_100ma and startup_en (`benches/long.toml`), as recorded in `doc/long_runs.md` |
 | `make crossings` | Runs one bench a block at the five crossings of the specification ranges (`benches/crossings.toml`), as recorded in `doc/crossings.md` |
 
 `.ci/run` installs make, rsync and a Python virtual environment with numpy, scipy, matplotlib and pytest, checks that ngspice, signoff, KLayout and Magic are on the path, and calls `make test`.

@@ -35,6 +35,9 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 - **Handover moved by -0.07 V at tt.** The slope sink pulled the floating spill node down and drew a 0.8 uA spike from the VCO. A small sink now holds spill at agnd below the handover.
 - **Gain ratio of 2.8 to 3.2 at ff_hot.** kd kept sinking early in each cycle, so the level just above the handover read 4 to 6 mA low. A 0.25 uA sink empties kd after each ramp reset.
 - **Comparator delay up from 11.6 to 18.9 ns at tt.** The new sinks' gates on nb coupled kd and spill edges into the comparator's bias. The sinks now have their own reference (bl).
+- **Trip spread at 3 sigma under 60 mA.** The common-gate pair and its sinks set most of the sigma of the trip current (5.6 mA). The pair is now 32/4 um and the sinks 12/10 um at 6 uA a branch, for a sigma of 3.0 mA and a low end of 66.9 mA.
+- **Early trip after the hold at ff_hot.** With the doubled pair, o1 drifted up to 15 mV below g through the 1 um hold switch, and the release kick carried o2 over. The hold switch and its dummy are now 2 um.
+- **Idle trip at 3.3 V.** With about 3 V across it the gain-stage load carried about 6 uA with o1 at g, which cancels its margin to the 6 uA sink. A 1 uA sink on o2 that runs only during the hold cures it at tt, -20 C and at ss, 85 C, 3.3 V, but not at ff, 85 C, wcs (open at that crossing).
 
 ## Converter benches
 
@@ -53,6 +56,7 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 - **Pin ring held the time step near 20 ps.** With 1 nH in pvin and pgnd, the die's few pF between them rang near 2 GHz through the whole on-time, and the dead time alone took about 340 time points a cycle (load_30ma, tt, scratch run of 6 us: 22 875 points). A damped on-die decoupling of 50 pF in series with about 8 ohm cut the points by 13 % and lowered the largest gate voltage of that run from 4.42 to 4.26 V. With the new driver, though, the low side no longer turned on at ff_hot (load_30ma: 37 ns of body-diode time a cycle, efficiency 85.8 % against 90.3 % without it), so the decoupling is not in the design. The cost fell instead with the driver's slower edges.
 - **Looser tolerances still stop at bat.** In this round reltol 1e-3 or 3e-4, trapezoidal integration, a 1 ns maximum step with reltol 1e-3 and chgtol 1e-13 or 3e-13 stopped load_30ma at tt within 0.5 to 1.6 us. With every node saved, each stop followed a 2 ns step onto a regenerative edge (the VCO reset latch, the peak comparator's output stage). Newton failed there, the step was cut by eight at each retry, and below a picosecond the 10 uF input capacitor (C over the step) swamped the matrix, so bat is named. The tolerances stay (Attempts at the sign-off budget).
 - **Switching edges counted twice.** With the slower gate edges of the driver, gp can cross half the supply twice within 0.1 ns on its Miller plateau, and the measure counted a short extra cycle that held only the valley current. At 100 mA one such edge turned a peak spread of about 6 % into 22.3 %. The edge finder now needs the gate to leave a band of a quarter of the supply on both sides before it counts another edge.
+- **Output sags at 100 mA, 2.2 V and ss_hot.** make long gave 1.1586 V with VE at the 2.08 V top of the amplifier's range and the peak threshold near 154 mA, so the inductor averages only 74 mA. The current limit at the top of VE must rise by about 15 % at that corner. Open.
 
 ## pwm_logic
 
@@ -81,3 +85,4 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 - **Slow wake-up.** The comparator took about 70 ns to start, because the gated mirror node was charged only by the 2 uA bias sink. The diode and reference branch now stay on while en is high, and only the 8 uA branch and the second stage are gated by ls_on.
 - **False trip at 75 mA.** sw is still at pvin when ls_on rises, which kicked the common-gate source and gate nodes. The replica gate is now delayed, its source clamped to pgnd, and zc held low a few ns longer.
 - **Late trip.** zc came 25 mA late, because the first stage had too little gain and speed for an input that moves 0.14 mV/ns. The second stage now copies the reference device, the branch carries 8 uA and the anticipation offset is larger (about 23 mA).
+- **Converter stopped at ss_cold with the fast cell.** load_30ma stopped with timestep too small at 1.55 us on a comparator trip. The second stage and its feedback device formed a high-gain positive loop, which the solver entered on a 2 ns step. The feedback is removed, and a 60 uA second stage that sinks slightly more than its pull-up at the trip level wins the delay back (16.0 to 18.9 ns).

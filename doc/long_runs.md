@@ -1,0 +1,31 @@
+# Long runs
+
+CI holds loop_gain_5ma and ccm_100ma at tt only and startup_en not at all, because of their cost. `make long` runs them at every corner from `benches/long.toml`, which includes the sign-off configuration and so judges the same rows. We ran each bench at each corner that CI does not hold once, one thread a run, on the cells of commit 4f2835c:
+
+    signoff sim benches/long.toml BENCH --corner CORNER -j 1 --out build/long_BENCH_CORNER
+
+Every figure comes from the schematic of the blocks with power_core as its extracted layout (capacitance only). The runs shared the machine with the `.ci/run` of the same commit at the lowest priority, so their seconds are not those of an idle machine.
+
+## Loop gain at 5 mA
+
+| Corner | Phase margin (deg) | Row (45 min) | Time points | CPU (s) |
+|---|---|---|---|---|
+| tt (CI) | 63.8 | met | 47 186 | 401 (run seconds) |
+| ss_cold | 52.0 | met | 46 478 | 453 |
+| ss_hot | 62.0 | met | 44 185 | 420 |
+| ff_hot | 62.1 | met | 54 871 | 572 |
+
+## 100 mA at 2.2 V
+
+| Corner | vout (V) | Row 1.164 to 1.236 | Peak spread (%) | Row 5 max | Peak (mA) | fsw (MHz) | Drift (mV) | Time points | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (CI) | 1.2002 | met | 0.74 | met | | | | 39 666 | 432 (run seconds) |
+| ss_cold | 1.2007 | met | 0.14 | met | 165.0 | 1.805 | -0.8 | 39 238 | 469 |
+| ss_hot | 1.1586 | not met | 0.82 | met | 154.3 | 1.694 | -17.3 | 35 142 | 424 |
+| ff_hot | 1.1922 | met | 0.52 | met | 162.8 | 1.967 | 0.7 | 40 127 | 494 |
+
+At ss_hot the converter cannot carry 100 mA from 2.2 V. VE sits at 2.08 V, the top of the error amplifier's range at that corner, and the peak threshold stops near 154 mA. With 335 ns on-times and about 155 mA of ripple the inductor averages only 74 mA, so vout falls through the window (drift -17 mV). The current limit at the top of VE is set by the spill gain of the threshold and by the amplifier's swing, and this corner needs a peak near 177 mA, about 15 % more. This miss is listed in `signoff/pending`.
+
+## Start-up from enable
+
+STARTUP
