@@ -28,4 +28,9 @@ At ss_hot the converter cannot carry 100 mA from 2.2 V. VE sits at 2.08 V, the t
 
 ## Start-up from enable
 
-STARTUP
+startup_en runs 150 us of converter from en rising at 30 mA, which takes about an hour of one core a corner. The runs with the cells of commit 4f2835c had not finished when this note was written. With the cells before this round's comparator changes (the cells of commit 62ab688 and the gate-oxide blanking timer), tt and ss_cold gave:
+
+| Corner | startup_regulation (us, 140 max) | startup_peak_current (mA, 300 max) | CPU (s) |
+|---|---|---|---|
+| tt | 95.0, met | 418.6, not met | 4128 |
+| ss_cold | 133.5, met | 242.8, met | 3375 |
