@@ -136,4 +136,4 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | layout/ | KLayout Python scripts of the power-stage core: the drawing, the extraction and the snapshot in `doc/power_core_layout.png` |
 | tests/ | pytest tests of the measurements on synthetic waveforms (`tests/cases/`) and the planted fault patches (`tests/faults/`) |
 | signoff/ | The models configuration, the power core's analog configuration, the locked limits and the pending list |
-| doc/ | Design review table, design failures and the recorded attempts |
+| doc/ | Design review table, design failures, the recorded attempts, the corner crossings and the long runs |
