@@ -90,7 +90,7 @@ The power core in its own configuration (`signoff/power_core.toml`) passes: no D
 
 ![load_30ma at tt](doc/load_30ma_tt.png)
 
-The plot shows the last 4 us of load_30ma at tt, from a `signoff sim` run of the earlier session (schematic, power core extracted), not redrawn for this circuit. The converter runs at the 2 MHz clamp with pulses near 100 mA, and between pulses the damping switch holds sw at vout.
+The plot shows the last 4 us of load_30ma at tt, from `make sim` on commit 997f537 (schematic, power core extracted, the same circuit as the sign-off run). The converter runs near the 2 MHz clamp (1.87 MHz) with pulses near 100 mA, and between pulses the damping switch holds sw at vout.
 
 The whole of CI (`.ci/run` on a clean clone of commit 4f2835c, with an empty HOME) took 40 min 0 s and 271 CPU minutes, over the aim of 30 minutes and 200 CPU minutes (listed in `signoff/pending`). Fifteen runs of the long benches (`benches/long.toml`) and of the crossings shared the 8 cores at the lowest priority during that run, so the figures are not from an idle machine. The shorter windows of the loop and load decks cut the time points of the whole run by 7 % (2.12 million against 2.28 million), while the run seconds a point rose from 5.7 to 7.5 ms against the idle run of commit 5f6a042 (33 min 51 s, 226 CPU minutes). At the idle rate the same points would cost about 200 CPU minutes before the work outside the simulator. The looser solver tolerances that would cut the points further stop the converter at regenerative edges (Attempts at the sign-off budget).
 
