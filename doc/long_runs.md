@@ -28,9 +28,15 @@ At ss_hot the converter cannot carry 100 mA from 2.2 V. VE sits at 2.08 V, the t
 
 ## Start-up from enable
 
-startup_en runs 150 us of converter from en rising at 30 mA, which takes about an hour of one core a corner. The runs with the cells of commit 4f2835c had not finished when this note was written. With the cells before this round's comparator changes (the cells of commit 62ab688 and the gate-oxide blanking timer), tt and ss_cold gave:
+startup_en runs 150 us of converter from en rising at 2 us, with a 30 mA load, which takes more than an hour of one core a corner. With the cells of commit 4f2835c:
 
-| Corner | startup_regulation (us, 140 max) | startup_peak_current (mA, 300 max) | CPU (s) |
-|---|---|---|---|
-| tt | 95.0, met | 418.6, not met | 4128 |
-| ss_cold | 133.5, met | 242.8, met | 3375 |
+| Corner | startup_regulation (us, 140 max) | startup_peak_current (mA, 300 max) | Largest current | Time points | CPU (s) |
+|---|---|---|---|---|---|
+| ss_cold | 133.5, met | 242.2, met | at 66.4 us, vout 0.28 V | 352 190 | 4555 |
+| ss_hot | 135.3, met | 191.8, met | at 90.5 us, vout 0.35 V | 259 783 | 3242 |
+| tt | not finished | not finished | | | |
+| ff_hot | not finished | not finished | | | |
+
+The tt and ff_hot runs had used about 75 CPU minutes each and were still running when this note was written, so they have no figure here. With the cells before this round's comparator changes (commit 62ab688 and the gate-oxide blanking timer) tt gave 95.0 us and a 418.6 mA peak, which misses the 300 mA row, and ss_cold 133.5 us and 242.8 mA.
+
+At ss_hot the converter does not switch until about 50 us, while the soft start brings VE up to the VCO's threshold, and the regulation time of 135.3 us keeps only 4.7 us of margin. A shorter wait before the first pulse would give the soft start more room.
