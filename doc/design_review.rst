@@ -121,7 +121,7 @@ The first converter on transistors was reviewed the same way, with its runs at h
      - The foldback sink stole current from the spill mirror's input, so the peak threshold rose while vout was low (an estimated 380 mA first pulse).
      - Serious
      - The foldback current is returned into the charging node only, and the spill output is cut while more than half of the foldback current flows.
-     - startup_en (startup_vout_us, peak_il_ma) by make long. With the cells of commit 4f2835c, ss_cold gave 133.5 us and 242.2 mA and ss_hot 135.3 us and 191.8 mA. tt and ff_hot had not finished, and with the earlier cells tt gave a 418.6 mA peak against the 300 mA row. Open (pending).
+     - startup_en (startup_vout_us, peak_il_ma) by make long. With the cells of commit 4f2835c, tt gave 95.0 us and a 418.0 mA peak against the 300 mA row, ss_cold 133.5 us and 242.2 mA and ss_hot 135.3 us and 191.8 mA. ff_hot had not finished. Open (pending).
    * - R17
      - The floor followed the beta-multiplier current, an estimated 62 mA at ss_cold and 107 mA at ff_hot.
      - Serious

@@ -34,9 +34,9 @@ startup_en runs 150 us of converter from en rising at 2 us, with a 30 mA load, w
 |---|---|---|---|---|---|
 | ss_cold | 133.5, met | 242.2, met | at 66.4 us, vout 0.28 V | 352 190 | 4555 |
 | ss_hot | 135.3, met | 191.8, met | at 90.5 us, vout 0.35 V | 259 783 | 3242 |
-| tt | not finished | not finished | | | |
+| tt | 95.0, met | 418.0, not met | at 59.4 us, vout 0.38 V | 419 584 | 5400 |
 | ff_hot | not finished | not finished | | | |
 
-The tt and ff_hot runs had used about 75 CPU minutes each and were still running when this note was written, so they have no figure here. With the cells before this round's comparator changes (commit 62ab688 and the gate-oxide blanking timer) tt gave 95.0 us and a 418.6 mA peak, which misses the 300 mA row, and ss_cold 133.5 us and 242.8 mA.
+The ff_hot run had used about 90 CPU minutes and was still running when this note was written, so it has no figure here. At tt the inductor peaks at 418.0 mA at 59.4 us, with vout at 0.38 V, which misses the 300 mA row as the cells before this round did (418.6 mA). At that output the off-time slope is small, so the cause is most likely current that ratchets up over cycles while the frequency foldback is still weak, but we have not traced it.
 
 At ss_hot the converter does not switch until about 50 us, while the soft start brings VE up to the VCO's threshold, and the regulation time of 135.3 us keeps only 4.7 us of margin. A shorter wait before the first pulse would give the soft start more room.
