@@ -1,11 +1,13 @@
-PYTHON ?= python3
 SIGNOFF ?= signoff
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_OUT := build/sim
+CORE := build/layout/power_core.spice
 
-.PHONY: sim test pytest layout signoff long crossings clean
+.PHONY: sim test pytest layout venv signoff long crossings clean
 
-sim:
+sim: $(CORE) $(PYTHON)
 	$(SIGNOFF) sim signoff/appvane.toml load_30ma --corner tt --out $(SIM_OUT)
 	$(PYTHON) -m measure.plot $(SIM_OUT)/spec/load_30ma doc/load_30ma_tt.png
 
@@ -13,22 +15,32 @@ test: pytest layout signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-pytest:
+pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+# PYTHON PACKAGES
+# The benches' post steps call this interpreter, so the system python needs none of them.
+venv: $(PYTHON)
+
+$(PYTHON):
+	/usr/bin/python3 -m venv $(VENV)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install -q numpy scipy matplotlib pytest
+
 # Power-stage core: GDS from the kit's PCells, then the merged extraction that the converter simulates
-layout:
+layout: $(CORE)
+
+$(CORE): layout/power_core.py layout/extract.py
 	klayout -zz -r layout/power_core.py
 	klayout -zz -r layout/extract.py
 
-signoff:
+signoff: $(CORE) $(PYTHON)
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-# Converter runs that CI holds at tt only, at every corner
+# Converter runs that CI holds at fewer corners, at every corner
 LONG_BENCHES := loop_gain_5ma startup_en ccm_100ma
 LONG_CORNERS := tt ss_cold ss_hot ff_hot
 
-long:
+long: $(CORE) $(PYTHON)
 	@for bench in $(LONG_BENCHES); do for corner in $(LONG_CORNERS); do \
 		$(SIGNOFF) sim benches/long.toml $$bench --corner $$corner --out build/long_$${bench}_$${corner}; done; done
 
@@ -36,7 +48,7 @@ long:
 CROSS_BENCHES := bias_startup pwm_logic zcd_trip peak_delay vco_peak
 CROSS_CORNERS := x_ss_cold_bcs x_ff_hot_22 x_ff_hot_wcs x_ss_hot_33 x_tt_cold_33
 
-crossings:
+crossings: $(CORE) $(PYTHON)
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
 		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$${bench}_$${corner}; done; done
 
