@@ -84,7 +84,18 @@ The SFM-to-PWM handover shows in the switching frequency: 112 to 145 kHz at 2 mA
 
 The phase margin at 50 mA reads 56.2 to 76.9 degrees with the tones on the 62.5 kHz grid, against 59.2 to 65.7 degrees with the 50 kHz grid of the run before. Both the tone grid and the comparators changed between the two runs, and the margin is interpolated between tones an octave apart, so we take the figures as good to several degrees. Every corner keeps at least 11 degrees over the 45-degree row.
 
-The power core in its own configuration (`signoff/power_core.toml`) passes: no DRC error, an LVS match, the sense ratio on the extracted core at every corner, and the broken sense-finger gate contact caught by LVS. The core measures 132.8 by 174.0 um. Its extraction adds 4.4 pF on sw (2.7 pF of it to pvin), 1.4 pF on gp, 0.67 pF on gn and 49 fF on sns. At 30 mA and tt (load_30ma, `signoff sim` with and without `--schematic`), the extracted core gives an efficiency of 92.35 % against 91.43 % with the core's schematic, which carries only its junctions, a diode time of 5.14 against 4.93 ns a cycle, and a worst gate voltage of 4.42 against 4.17 V. We have not traced why the efficiency rises with the extracted capacitance.
+The power core in its own configuration (`signoff/power_core.toml`) passes: no DRC error, an LVS match, the sense ratio on the extracted core at every corner, and the broken sense-finger gate contact caught by LVS. The core measures 132.8 by 174.0 um. Its extraction adds 4.4 pF on sw (2.7 pF of it to pvin), 1.4 pF on gp, 0.67 pF on gn and 49 fF on sns.
+
+The sign-off simulates the extracted core with the kit's pre_layout=0. The kit's hv MOS cards add, with pre_layout=1 (their default), an estimate of the overlap and gate-to-contact fringe capacitance that a layout brings (the hv PMOS overlap length rises from about 11 to 35 nm). The extraction already carries the wiring and contact capacitance, so pre_layout=1 on the extracted netlist counts that capacitance twice. We ran load_30ma once at tt each way on the cells of commit e857dcf (`signoff sim`, the merged extraction copied with pre_layout=1 for the second run):
+
+| load_30ma at tt, extracted core | pre_layout=0 (sign-off) | pre_layout=1 |
+|---|---|---|
+| efficiency (%) | 92.44 | 72.34 |
+| body-diode time a cycle (ns) | 0 | 128.5 |
+| largest gate voltage (V) | 3.23 | 4.01 |
+| time points in 14 us | 53 451 | 57 580 |
+
+With the doubled capacitance the high side's gate stays longer on its Miller plateau at turn-off. The driver's gp sense releases the low side while gp is still near 1.9 V, so both switches conduct for about 5 ns and pull sw up to about 0 V with 113 mA flowing. The zero-current comparator reads that as zero current and turns the low side off, and the inductor current returns through the body diode for the rest of the off-time. The schematic core (pre_layout=1, junctions only) does not show it. This dependence of the non-overlap on the high side's gate capacitance is listed in `signoff/pending` (driver_overlap_margin).
 
 ![Power core layout](doc/power_core_layout.png)
 
