@@ -16,12 +16,14 @@ ren ensrc en 1k
 rload load 0 24
 
 * INJECTION
-* Four tones on a 62.5 kHz grid around the 75 to 130 kHz crossover, so the 16 us after the
-* settle hold whole periods of each. Phases are spread to keep the summed peak near twice one tone.
+* Four tones on odd multiples of 62.5 kHz, so every second-order product of two tones (and every
+* second harmonic) falls on an even multiple, between the tones. The 16 us after the settle hold
+* one period of the base, and 62.5 and 187.5 kHz bracket the 75 to 130 kHz crossover. The phases
+* keep the summed peak near twice one tone.
 vtone62k inj1 out sin(0 2m 62.5k 0 0 0)
-vtone125k inj2 inj1 sin(0 2m 125k 0 0 90)
-vtone188k inj3 inj2 sin(0 2m 187.5k 0 0 200)
-vtone250k sense inj3 sin(0 2m 250k 0 0 310)
+vtone188k inj2 inj1 sin(0 2m 187.5k 0 0 280)
+vtone312k inj3 inj2 sin(0 2m 312.5k 0 0 160)
+vtone438k sense inj3 sin(0 2m 437.5k 0 0 220)
 
 * STARTING STATE
 .param ve_tt=1.486 ve_ss_cold=1.484 ve_ss_hot=1.651 ve_ff_hot=1.549

@@ -16,12 +16,13 @@ ren ensrc en 1k
 rload load 0 240
 
 * INJECTION
-* Four tones on a 25 kHz grid around the 36 kHz crossover at tt, so the 40 us after the
-* settle hold whole periods of each.
+* Four tones on odd multiples of 25 kHz, so every second-order product of two tones falls on an
+* even multiple, between the tones. The 40 us after the settle hold one period of the base, and
+* 25 and 75 kHz bracket the 36 kHz crossover at tt.
 vtone25k inj1 out sin(0 2m 25k 0 0 0)
-vtone50k inj2 inj1 sin(0 2m 50k 0 0 90)
-vtone75k inj3 inj2 sin(0 2m 75k 0 0 200)
-vtone100k sense inj3 sin(0 2m 100k 0 0 310)
+vtone75k inj2 inj1 sin(0 2m 75k 0 0 280)
+vtone125k inj3 inj2 sin(0 2m 125k 0 0 160)
+vtone175k sense inj3 sin(0 2m 175k 0 0 220)
 
 * STARTING STATE
 .param ve_tt=0.88 ve_ss_cold=0.86 ve_ss_hot=0.87 ve_ff_hot=0.86

@@ -13,7 +13,22 @@ from .waveform import MeasureError, read, seconds
 COLUMNS = ["v(out)", "v(sense)"]
 
 
+def products_on_tones(tones):
+    """Second-order products (sum, difference or second harmonic) of the tones that fall on a tone."""
+    found = []
+    for index, first in enumerate(tones):
+        for second in tones[index:]:
+            for product in (first + second, abs(first - second)):
+                hit = [tone for tone in tones if abs(product - tone) <= 1e-6 * max(tones)]
+                if hit and product > 0:
+                    found.append((first, second, hit[0]))
+    return found
+
+
 def margin(columns, tones, start, stop):
+    if hits := products_on_tones(tones):
+        first, second, tone = hits[0]
+        raise MeasureError(f"a product of the {first:.4g} and {second:.4g} Hz tones falls on the {tone:.4g} Hz tone")
     gain = figures.loop_gain(columns["time"], columns["v(out)"], columns["v(sense)"], tones, start, stop)
     return figures.phase_margin(np.asarray(tones), gain)
 

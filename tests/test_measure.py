@@ -180,13 +180,21 @@ def test_unrecovered_output_fails(tmp_path):
 
 # LOOP GAIN
 
-TONES = [10e3, 20e3, 30e3, 40e3, 50e3, 60e3, 70e3, 80e3, 100e3, 120e3, 150e3]
+TONES = [10e3, 30e3, 50e3, 70e3, 90e3, 110e3, 130e3, 150e3]
+BENCH_TONES = [62.5e3, 187.5e3, 312.5e3, 437.5e3]
 
 
 def type_two(scale):
     def gain(f):
         s = 2j * np.pi * f
         return scale * (1 + s / (2 * np.pi * 10e3)) / (s * s * (1 + s / (2 * np.pi * 300e3)))
+    return gain
+
+
+def integrator(crossing, pole):
+    def gain(f):
+        s = 2j * np.pi * f
+        return 2 * np.pi * crossing * abs(1 + 1j * crossing / pole) / (s * (1 + s / (2 * np.pi * pole)))
     return gain
 
 
@@ -227,6 +235,41 @@ def test_gain_that_never_crosses_fails(tmp_path):
     path = synthetic.loop(tmp_path / "wave.txt", TONES, type_two(1e8))
     with pytest.raises(MeasureError, match="cross"):
         loop.margin(read(path, loop.COLUMNS, 120e-6), TONES, 20e-6, 120e-6)
+
+
+def test_products_on_a_tone_fail(tmp_path):
+    tones = [62.5e3, 125e3, 187.5e3, 250e3]
+    path = synthetic.loop(tmp_path / "wave.txt", tones, type_two(2.4e10), start=2e-6, stop=18e-6)
+    with pytest.raises(MeasureError, match="falls on"):
+        loop.margin(read(path, loop.COLUMNS, 18e-6), tones, 2e-6, 18e-6)
+
+
+@pytest.mark.parametrize("tones", [TONES, BENCH_TONES, [25e3, 75e3, 125e3, 175e3]])
+def test_odd_multiples_keep_products_off_the_tones(tones):
+    assert loop.products_on_tones(tones) == []
+
+
+@pytest.mark.parametrize("crossing, pole", [(75e3, 100e3), (100e3, 150e3), (130e3, 300e3)])
+def test_bench_tones_across_the_crossover_range(tmp_path, crossing, pole):
+    # An octave of tone spacing was within 1 degree on these loops; 62.5 to 187.5 kHz costs about 1.5
+    gain = integrator(crossing, pole)
+    path = synthetic.loop(tmp_path / "wave.txt", BENCH_TONES, gain, start=2e-6, stop=18e-6)
+    degrees, crossing = loop.margin(read(path, loop.COLUMNS, 18e-6), BENCH_TONES, 2e-6, 18e-6)
+    expected, at = exact_margin(gain)
+    assert degrees == pytest.approx(expected, abs=2.0)
+    assert crossing == pytest.approx(at, rel=0.06)
+
+
+@pytest.mark.parametrize("multiple", [2, 4, 6])
+def test_product_on_an_even_multiple_leaves_the_margin(tmp_path, multiple):
+    path = synthetic.loop(tmp_path / "wave.txt", BENCH_TONES, integrator(100e3, 150e3), start=2e-6, stop=18e-6)
+    columns = read(path, loop.COLUMNS, 18e-6)
+    clean, _ = loop.margin(columns, BENCH_TONES, 2e-6, 18e-6)
+    product = 0.5e-3 * np.cos(2 * np.pi * multiple * 62.5e3 * columns["time"] + 0.3)
+    columns["v(out)"] = columns["v(out)"] + product
+    columns["v(sense)"] = columns["v(sense)"] + product
+    degrees, _ = loop.margin(columns, BENCH_TONES, 2e-6, 18e-6)
+    assert degrees == pytest.approx(clean, abs=0.01)
 
 
 def test_window_without_whole_tone_periods_fails(tmp_path):
