@@ -27,18 +27,28 @@ def quiescent(columns, first, last):
     return max(drawn, returned)
 
 
+GATE_PAIRS = [("gp", "pvin"), ("gp", "sw"), ("gp", "pgnd"), ("gn", "pgnd"), ("gn", "sw"),
+              ("pg", "sw"), ("rg", "sw"), ("dg", "sw")]
+NODES = {"gp": "v(xdut.gp)", "gn": "v(xdut.gn)", "sw": "v(sw)", "pvin": "v(pvin)", "pgnd": "v(pgnd)",
+         "pg": "v(xdut.xpeak.pg)", "rg": "v(xdut.xzero.rg)", "dg": "v(xdut.xdriver.dg)"}
+
+
 def gate_stress(columns, first, last):
     """Largest gate-source or gate-drain voltage within [first, last], of either switch and of the devices on sw.
 
-    The devices on sw are the peak comparator's input pass devices (gate pg), the zero-current
-    replica (gate rg) and the damping switch (gate dg).
+    Returns the voltage, the pair as "gate to other" and the time at which it is reached. The devices
+    on sw are the peak comparator's input pass devices (gate pg), the zero-current replica (gate rg)
+    and the damping switch (gate dg).
     """
     time = columns["time"]
-    window = (time >= first) & (time <= last)
-    gp, gn, sw = columns["v(xdut.gp)"], columns["v(xdut.gn)"], columns["v(sw)"]
-    pairs = [(gp, columns["v(pvin)"]), (gp, sw), (gn, columns["v(pgnd)"]), (gn, sw)]
-    pairs += [(columns[name], sw) for name in ("v(xdut.xpeak.pg)", "v(xdut.xzero.rg)", "v(xdut.xdriver.dg)")]
-    return max(float(np.max(np.abs(gate - other)[window])) for gate, other in pairs)
+    window = np.nonzero((time >= first) & (time <= last))[0]
+    worst = (-1.0, "", 0.0)
+    for gate, other in GATE_PAIRS:
+        across = np.abs(columns[NODES[gate]][window] - columns[NODES[other]][window])
+        index = int(np.argmax(across))
+        if across[index] > worst[0]:
+            worst = (float(across[index]), f"{gate} to {other}", float(time[window[index]]))
+    return worst
 
 
 def steady(columns, start):
@@ -52,6 +62,7 @@ def steady(columns, start):
     # The inductor current, not the load's, so that charge drawn from the output capacitor is not counted as output
     power_out = columns["v(out)"] * columns["i(lout)"]
     hertz = figures.frequency(edges)
+    gate_volts, gate_pair, gate_time = gate_stress(columns, first, last)
     diode = figures.time_outside(time, columns["v(sw)"], -0.3, float(supply.max()) + 0.3, first, last)
     return {
         "vout_avg": figures.mean_between(time, columns["v(out)"], first, last),
@@ -66,7 +77,9 @@ def steady(columns, start):
         "peak_ma": 1e3 * float(columns["i(lout)"][(time >= first) & (time <= last)].max()),
         "cycles": len(edges) - 1,
         "drift_mv": 1e3 * figures.drift(time, columns["v(out)"], edges),
-        "gate_max_v": gate_stress(columns, first, last),
+        "gate_max_v": gate_volts,
+        "gate_max_pair": gate_pair,
+        "gate_max_us": 1e6 * gate_time,
     }
 
 

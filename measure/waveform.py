@@ -53,14 +53,17 @@ def read(path, names, tstop):
 
 
 def report(compute):
-    """Print the figures that compute returns as name = value lines; exit status 1, and no figure, when it fails."""
+    """Print the figures that compute returns as name = value lines; exit status 1, and no figure, when it fails.
+
+    A text value, such as the name of a pair of nodes, is printed as name: text, which is no figure.
+    """
     try:
         found = compute()
     except MeasureError as error:
         print(f"measure failed: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name}: {value}" if isinstance(value, str) else f"{name} = {value:.6g}")
     return 0
 
 

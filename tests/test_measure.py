@@ -106,6 +106,54 @@ def test_gate_stress_sees_a_spike_on_sw(tmp_path):
     assert converter.steady(columns, 5e-6)["gate_max_v"] == pytest.approx(4.5, abs=1e-6)
 
 
+def stress_events(tmp_path, ground_dip, damping_gate):
+    """The converter waveform with pgnd dipping at 8.9 us (gp held at 3 V) and dg raised at 12.9 us (sw at 0 V)."""
+    path = synthetic.converter(tmp_path / "wave.txt")
+    columns = read(path, converter.COLUMNS, 20e-6)
+    time = columns["time"]
+    columns["v(pgnd)"][np.argmin(np.abs(time - 8.9e-6))] = -ground_dip
+    columns["v(xdut.xdriver.dg)"][np.argmin(np.abs(time - 12.9e-6))] = damping_gate
+    return converter.steady(columns, 5e-6)
+
+
+def test_gate_stress_names_its_pair_and_time(steady):
+    # The first body-diode interval of the window, 0.25 us after the first edge at 5.25 us
+    assert steady["gate_max_v"] == pytest.approx(3.7, abs=1e-6)
+    assert steady["gate_max_pair"] in ("gp to sw", "pg to sw")
+    assert steady["gate_max_us"] == pytest.approx(5.5, abs=0.002)
+
+
+@pytest.mark.parametrize("ground_dip, damping_gate, volts, pair, at", [
+    (1.2, 3.9, 4.2, "gp to pgnd", 8.9),
+    (0.9, 4.2, 4.2, "dg to sw", 12.9),
+])
+def test_gate_stress_takes_the_larger_event_in_both_orders(tmp_path, ground_dip, damping_gate, volts, pair, at):
+    found = stress_events(tmp_path, ground_dip, damping_gate)
+    assert found["gate_max_v"] == pytest.approx(volts, abs=1e-6)
+    assert found["gate_max_pair"] == pair
+    assert found["gate_max_us"] == pytest.approx(at, abs=0.002)
+
+
+@pytest.mark.parametrize("name", sorted(converter.NODES.values()))
+def test_gate_stress_without_a_node_fails(tmp_path, name, capsys):
+    columns = read(synthetic.converter(tmp_path / "full.txt"), converter.COLUMNS, 20e-6)
+    path = synthetic.write(tmp_path / "wave.txt", {key: value for key, value in columns.items() if key != name})
+    with pytest.raises(MeasureError, match="no column"):
+        read(path, converter.COLUMNS, 20e-6)
+    assert converter.main(["--tstop", "20u", "--start", "5u", "--figures", "gate_max_v", "--file", str(path)]) == 1
+    assert "gate_max" not in capsys.readouterr().out
+
+
+def test_command_prints_the_pair_as_no_figure(tmp_path, capsys):
+    path = synthetic.converter(tmp_path / "wave.txt")
+    figures_wanted = "gate_max_v,gate_max_pair,gate_max_us"
+    assert converter.main(["--tstop", "20u", "--start", "5u", "--figures", figures_wanted, "--file", str(path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("gate_max_v = 3.7")
+    assert lines[1] in ("gate_max_pair: gp to sw", "gate_max_pair: pg to sw")
+    assert lines[2].startswith("gate_max_us = 5.5")
+
+
 @pytest.mark.parametrize("slope", [1e3, -1e3])
 def test_drift_keeps_its_sign(tmp_path, slope):
     path = synthetic.converter(tmp_path / "wave.txt", drift=slope)
