@@ -16,13 +16,14 @@ ren ensrc en 1k
 rload load 0 240
 
 * INJECTION
-* Four tones on odd multiples of 25 kHz, so every second-order product of two tones falls on an
-* even multiple, between the tones. The 40 us after the settle hold one period of the base, and
-* 25 and 75 kHz bracket the 36 kHz crossover at tt.
-vtone25k inj1 out sin(0 2m 25k 0 0 0)
-vtone75k inj2 inj1 sin(0 2m 75k 0 0 280)
-vtone125k inj3 inj2 sin(0 2m 125k 0 0 160)
-vtone175k sense inj3 sin(0 2m 175k 0 0 220)
+* Four tones on odd multiples of 20 kHz, so every second-order product of two tones falls on an
+* even multiple, between the tones. The 50 us after the settle hold one period of the base. The
+* crossover sits at 26 to 28 kHz (tt and ss_hot), so the 20 and 60 kHz tones bracket it; a 25 kHz
+* base put the lowest tone within 3 % of unity gain at tt.
+vtone20k inj1 out sin(0 2m 20k 0 0 0)
+vtone60k inj2 inj1 sin(0 2m 60k 0 0 280)
+vtone100k inj3 inj2 sin(0 2m 100k 0 0 160)
+vtone140k sense inj3 sin(0 2m 140k 0 0 220)
 
 * STARTING STATE
 .param ve_tt=0.88 ve_ss_cold=0.86 ve_ss_hot=0.87 ve_ff_hot=0.86
@@ -32,7 +33,7 @@ vtone175k sense inj3 sin(0 2m 175k 0 0 220)
 set wr_singlescale
 set wr_vecnames
 save v(out) v(sense)
-tran 2n 45u 0 2n
+tran 2n 55u 0 2n
 wrdata wave.txt v(out) v(sense)
 .endc
 .end

@@ -292,7 +292,7 @@ def test_products_on_a_tone_fail(tmp_path):
         loop.margin(read(path, loop.COLUMNS, 18e-6), tones, 2e-6, 18e-6)
 
 
-@pytest.mark.parametrize("tones", [TONES, BENCH_TONES, [25e3, 75e3, 125e3, 175e3]])
+@pytest.mark.parametrize("tones", [TONES, BENCH_TONES, [20e3, 60e3, 100e3, 140e3]])
 def test_odd_multiples_keep_products_off_the_tones(tones):
     assert loop.products_on_tones(tones) == []
 
