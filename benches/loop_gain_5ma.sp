@@ -16,12 +16,14 @@ ren ensrc en 1k
 rload load 0 240
 
 * INJECTION
-* Four tones on a 25 kHz grid around the 36 kHz crossover at tt, so the 40 us after the
-* settle hold whole periods of each.
-vtone25k inj1 out sin(0 2m 25k 0 0 0)
-vtone50k inj2 inj1 sin(0 2m 50k 0 0 90)
-vtone75k inj3 inj2 sin(0 2m 75k 0 0 200)
-vtone100k sense inj3 sin(0 2m 100k 0 0 310)
+* Four tones on odd multiples of 20 kHz, so every second-order product of two tones falls on an
+* even multiple, between the tones. The 50 us after the settle hold one period of the base. The
+* crossover sits at 26 to 28 kHz (tt and ss_hot), so the 20 and 60 kHz tones bracket it; a 25 kHz
+* base put the lowest tone within 3 % of unity gain at tt.
+vtone20k inj1 out sin(0 2m 20k 0 0 0)
+vtone60k inj2 inj1 sin(0 2m 60k 0 0 280)
+vtone100k inj3 inj2 sin(0 2m 100k 0 0 160)
+vtone140k sense inj3 sin(0 2m 140k 0 0 220)
 
 * STARTING STATE
 .param ve_tt=0.88 ve_ss_cold=0.86 ve_ss_hot=0.87 ve_ff_hot=0.86
@@ -31,7 +33,7 @@ vtone100k sense inj3 sin(0 2m 100k 0 0 310)
 set wr_singlescale
 set wr_vecnames
 save v(out) v(sense)
-tran 2n 45u 0 2n
+tran 2n 55u 0 2n
 wrdata wave.txt v(out) v(sense)
 .endc
 .end

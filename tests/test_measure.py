@@ -106,6 +106,54 @@ def test_gate_stress_sees_a_spike_on_sw(tmp_path):
     assert converter.steady(columns, 5e-6)["gate_max_v"] == pytest.approx(4.5, abs=1e-6)
 
 
+def stress_events(tmp_path, ground_dip, damping_gate):
+    """The converter waveform with pgnd dipping at 8.9 us (gp held at 3 V) and dg raised at 12.9 us (sw at 0 V)."""
+    path = synthetic.converter(tmp_path / "wave.txt")
+    columns = read(path, converter.COLUMNS, 20e-6)
+    time = columns["time"]
+    columns["v(pgnd)"][np.argmin(np.abs(time - 8.9e-6))] = -ground_dip
+    columns["v(xdut.xdriver.dg)"][np.argmin(np.abs(time - 12.9e-6))] = damping_gate
+    return converter.steady(columns, 5e-6)
+
+
+def test_gate_stress_names_its_pair_and_time(steady):
+    # The first body-diode interval of the window, 0.25 us after the first edge at 5.25 us
+    assert steady["gate_max_v"] == pytest.approx(3.7, abs=1e-6)
+    assert steady["gate_max_pair"] in ("gp to sw", "pg to sw")
+    assert steady["gate_max_us"] == pytest.approx(5.5, abs=0.002)
+
+
+@pytest.mark.parametrize("ground_dip, damping_gate, volts, pair, at", [
+    (1.2, 3.9, 4.2, "gp to pgnd", 8.9),
+    (0.9, 4.2, 4.2, "dg to sw", 12.9),
+])
+def test_gate_stress_takes_the_larger_event_in_both_orders(tmp_path, ground_dip, damping_gate, volts, pair, at):
+    found = stress_events(tmp_path, ground_dip, damping_gate)
+    assert found["gate_max_v"] == pytest.approx(volts, abs=1e-6)
+    assert found["gate_max_pair"] == pair
+    assert found["gate_max_us"] == pytest.approx(at, abs=0.002)
+
+
+@pytest.mark.parametrize("name", sorted(converter.NODES.values()))
+def test_gate_stress_without_a_node_fails(tmp_path, name, capsys):
+    columns = read(synthetic.converter(tmp_path / "full.txt"), converter.COLUMNS, 20e-6)
+    path = synthetic.write(tmp_path / "wave.txt", {key: value for key, value in columns.items() if key != name})
+    with pytest.raises(MeasureError, match="no column"):
+        read(path, converter.COLUMNS, 20e-6)
+    assert converter.main(["--tstop", "20u", "--start", "5u", "--figures", "gate_max_v", "--file", str(path)]) == 1
+    assert "gate_max" not in capsys.readouterr().out
+
+
+def test_command_prints_the_pair_as_no_figure(tmp_path, capsys):
+    path = synthetic.converter(tmp_path / "wave.txt")
+    figures_wanted = "gate_max_v,gate_max_pair,gate_max_us"
+    assert converter.main(["--tstop", "20u", "--start", "5u", "--figures", figures_wanted, "--file", str(path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("gate_max_v = 3.7")
+    assert lines[1] in ("gate_max_pair: gp to sw", "gate_max_pair: pg to sw")
+    assert lines[2].startswith("gate_max_us = 5.5")
+
+
 @pytest.mark.parametrize("slope", [1e3, -1e3])
 def test_drift_keeps_its_sign(tmp_path, slope):
     path = synthetic.converter(tmp_path / "wave.txt", drift=slope)
@@ -180,13 +228,21 @@ def test_unrecovered_output_fails(tmp_path):
 
 # LOOP GAIN
 
-TONES = [10e3, 20e3, 30e3, 40e3, 50e3, 60e3, 70e3, 80e3, 100e3, 120e3, 150e3]
+TONES = [10e3, 30e3, 50e3, 70e3, 90e3, 110e3, 130e3, 150e3]
+BENCH_TONES = [62.5e3, 187.5e3, 312.5e3, 437.5e3]
 
 
 def type_two(scale):
     def gain(f):
         s = 2j * np.pi * f
         return scale * (1 + s / (2 * np.pi * 10e3)) / (s * s * (1 + s / (2 * np.pi * 300e3)))
+    return gain
+
+
+def integrator(crossing, pole):
+    def gain(f):
+        s = 2j * np.pi * f
+        return 2 * np.pi * crossing * abs(1 + 1j * crossing / pole) / (s * (1 + s / (2 * np.pi * pole)))
     return gain
 
 
@@ -227,6 +283,41 @@ def test_gain_that_never_crosses_fails(tmp_path):
     path = synthetic.loop(tmp_path / "wave.txt", TONES, type_two(1e8))
     with pytest.raises(MeasureError, match="cross"):
         loop.margin(read(path, loop.COLUMNS, 120e-6), TONES, 20e-6, 120e-6)
+
+
+def test_products_on_a_tone_fail(tmp_path):
+    tones = [62.5e3, 125e3, 187.5e3, 250e3]
+    path = synthetic.loop(tmp_path / "wave.txt", tones, type_two(2.4e10), start=2e-6, stop=18e-6)
+    with pytest.raises(MeasureError, match="falls on"):
+        loop.margin(read(path, loop.COLUMNS, 18e-6), tones, 2e-6, 18e-6)
+
+
+@pytest.mark.parametrize("tones", [TONES, BENCH_TONES, [20e3, 60e3, 100e3, 140e3]])
+def test_odd_multiples_keep_products_off_the_tones(tones):
+    assert loop.products_on_tones(tones) == []
+
+
+@pytest.mark.parametrize("crossing, pole", [(75e3, 100e3), (100e3, 150e3), (130e3, 300e3)])
+def test_bench_tones_across_the_crossover_range(tmp_path, crossing, pole):
+    # An octave of tone spacing was within 1 degree on these loops; 62.5 to 187.5 kHz costs about 1.5
+    gain = integrator(crossing, pole)
+    path = synthetic.loop(tmp_path / "wave.txt", BENCH_TONES, gain, start=2e-6, stop=18e-6)
+    degrees, crossing = loop.margin(read(path, loop.COLUMNS, 18e-6), BENCH_TONES, 2e-6, 18e-6)
+    expected, at = exact_margin(gain)
+    assert degrees == pytest.approx(expected, abs=2.0)
+    assert crossing == pytest.approx(at, rel=0.06)
+
+
+@pytest.mark.parametrize("multiple", [2, 4, 6])
+def test_product_on_an_even_multiple_leaves_the_margin(tmp_path, multiple):
+    path = synthetic.loop(tmp_path / "wave.txt", BENCH_TONES, integrator(100e3, 150e3), start=2e-6, stop=18e-6)
+    columns = read(path, loop.COLUMNS, 18e-6)
+    clean, _ = loop.margin(columns, BENCH_TONES, 2e-6, 18e-6)
+    product = 0.5e-3 * np.cos(2 * np.pi * multiple * 62.5e3 * columns["time"] + 0.3)
+    columns["v(out)"] = columns["v(out)"] + product
+    columns["v(sense)"] = columns["v(sense)"] + product
+    degrees, _ = loop.margin(columns, BENCH_TONES, 2e-6, 18e-6)
+    assert degrees == pytest.approx(clean, abs=0.01)
 
 
 def test_window_without_whole_tone_periods_fails(tmp_path):
