@@ -10,7 +10,8 @@ xpbias ib ib avin avin sg13_hv_pmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd
 xptrip trip ib avin avin sg13_hv_pmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xpclamp x ib avin avin sg13_hv_pmos w=20u l=8u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; five units, 10 uA clamp
 xpmin1 mn ib avin avin sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; two long devices give about 1 % of the clamp
-xpmin2 ramp ib mn avin sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpmsw mn fs mn2 avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum current only while vout is under the foldback level
+xpmin2 ramp ib mn2 avin sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * TRIP REFERENCE
 xrt1 trip t11 agnd rppd w=0.5u l=48u
@@ -27,9 +28,9 @@ xrt11 t2 t1 agnd rppd w=0.5u l=48u
 xrt12 t1 agnd agnd rppd w=0.5u l=48u
 
 * VE TO CURRENT
-xnvea x ve sa agnd sg13_hv_nmos w=2u l=4.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; K near 27 uA/V2
+xnvea x ve sa agnd sg13_hv_nmos w=4u l=4.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; K near 54 uA/V2, reaches the spill limit below the 2.08 V top of VE at ss_hot
 xnena sa en agnd agnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xnveb z ve sb agnd sg13_hv_nmos w=2u l=4.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copy for the charging branch
+xnveb z ve sb agnd sg13_hv_nmos w=4u l=4.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; copy for the charging branch
 xnenb sb en agnd agnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * CLAMP AND SPILL
@@ -38,6 +39,44 @@ xpsout sp x avin avin sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=
 xpscopy z x avin avin sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xpchg z z avin avin sg13_hv_pmos w=20u l=8u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; min(I_ve, I_clamp)
 xpramp ramp z avin avin sg13_hv_pmos w=20u l=8u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+
+* SPILL LIMIT
+* The limit is a gate-source voltage over rppd, built as the threshold floor in peak_comp is,
+* so limit and floor move together over the corners. The copy of the spill at y sinks up to
+* the limit, and the overflow diode takes the rest, which is drawn back out of sp.
+xplv lv ib avin avin sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 uA
+xnlv lv lr agnd agnd sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same device and current as the floor reference
+xnlf ld lv lr agnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrl1 lr lm1 agnd rppd w=0.5u l=48u
+xrl2 lm1 lm2 agnd rppd w=0.5u l=48u
+xrl3 lm2 lm3 agnd rppd w=0.5u l=48u
+xrl4 lm3 lm4 agnd rppd w=0.5u l=48u
+xrl5 lm4 lm5 agnd rppd w=0.5u l=48u
+xrl6 lm5 lm6 agnd rppd w=0.5u l=48u
+xrl7 lm6 lm7 agnd rppd w=0.5u l=48u
+xrl8 lm7 lm8 agnd rppd w=0.5u l=48u
+xrl9 lm8 lm9 agnd rppd w=0.5u l=48u
+xrl10 lm9 lm10 agnd rppd w=0.5u l=48u
+xrl11 lm10 lm11 agnd rppd w=0.5u l=48u
+xrl12 lm11 agnd agnd rppd w=0.5u l=48u ; twelve units, about 3 uA
+xnlvoff lv enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpld ld ld avin avin sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xplo lq ld avin avin sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xnld lq lq agnd agnd sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnlim y lq agnd agnd sg13_hv_nmos w=68u l=4u ng=17 as=13.36p ad=12.16p ps=78.68u pd=70.08u ; seventeen units, spill limit near 0.62 of the floor
+xpslim y x avin avin sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; copy of the spill
+xnovd y y agnd agnd sg13_hv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; wide, takes up to 0.4 mA at the top of VE
+xnovo sp y agnd agnd sg13_hv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+
+* START-UP HOLD
+* While the spill is cut, ve is tied to a replica of the VE-to-current device at the clamp
+* current, so VE does not wind up and the threshold leaves the floor from the handover. The
+* replica also takes up to 4.5 uA from the error amplifier.
+xphr vh ib avin avin sg13_hv_pmos w=20u l=8u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; five units, the clamp current
+xnvr vh vh sr agnd sg13_hv_nmos w=4u l=4.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; replica of xnvea
+xnenr sr en agnd agnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xpho ve fs vh avin sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnho ve fsb vh agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * FOLDBACK
 * The foldback current is returned into the charging node only. Sunk from x, it would come back
@@ -151,6 +190,25 @@ cwo2 o2 agnd 3f ; estimate
 cwc1 c1 agnd 3f ; estimate
 cwc2 c2 agnd 3f ; estimate
 cwmn mn agnd 3f ; estimate
+cwmn2 mn2 agnd 3f ; estimate
+cwy y agnd 10f ; estimate
+cwlv lv agnd 3f ; estimate
+cwlr lr agnd 10f ; estimate
+cwld ld agnd 5f ; estimate
+cwlq lq agnd 10f ; estimate
+cwvh vh agnd 10f ; estimate
+cwsr sr agnd 3f ; estimate
+cwlm1 lm1 agnd 2f ; estimate
+cwlm2 lm2 agnd 2f ; estimate
+cwlm3 lm3 agnd 2f ; estimate
+cwlm4 lm4 agnd 2f ; estimate
+cwlm5 lm5 agnd 2f ; estimate
+cwlm6 lm6 agnd 2f ; estimate
+cwlm7 lm7 agnd 2f ; estimate
+cwlm8 lm8 agnd 2f ; estimate
+cwlm9 lm9 agnd 2f ; estimate
+cwlm10 lm10 agnd 2f ; estimate
+cwlm11 lm11 agnd 2f ; estimate
 cwsa sa agnd 3f ; estimate
 cwsb sb agnd 3f ; estimate
 cwfp fp agnd 5f ; estimate
