@@ -23,14 +23,16 @@ xlzc ibzc ibzc avin avin sg13_hv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u 
 * ERROR VOLTAGE
 * First run: floor at 0.6 V, then up to the clamp at 1.8 V and back down at the same rate,
 * so the lag of the spill mirror cancels in the handover. Second run: 1.4 us at each of four
-* levels around it. Fourth run: VE at 0 V to 130 us, then at the amplifier's top (0.12 V under
-* the supply, 2.08 V at 2.2 V and ss_hot) and at the supply. Each source is zero in the other runs.
+* levels around it. Fourth run: VE at 0 V to 130 us, then ramped over 1 us to the amplifier's
+* top (0.12 V under the supply, 2.08 V at 2.2 V and ss_hot), then at the supply. A step in
+* place of the ramp stopped the run at tt with timestep too small at bat. Each source is zero
+* in the other runs.
 .param sweep=1 idle=0 vh=1.3 dve=0.04
 vves ve0 vel pwl(0 {sweep*0.6} 3.5u {sweep*0.6} 3.55u {sweep*1.0} 5.05u {sweep*1.8} 6.95u {sweep*1.8} 8.45u {sweep*1.0})
 vvel vel vet pwl(0 {(1-sweep-idle)*0.6} 3.5u {(1-sweep-idle)*0.6} 3.55u {(1-sweep-idle)*(vh-2*dve)}
 + 4.95u {(1-sweep-idle)*(vh-2*dve)} 5u {(1-sweep-idle)*(vh-dve)} 6.4u {(1-sweep-idle)*(vh-dve)} 6.45u {(1-sweep-idle)*(vh+dve)}
 + 7.85u {(1-sweep-idle)*(vh+dve)} 7.9u {(1-sweep-idle)*(vh+2*dve)})
-vvet vet 0 pwl(0 0 130u 0 130.05u {idle*(vdd-0.12)} 132.5u {idle*(vdd-0.12)} 132.55u {idle*vdd})
+vvet vet 0 pwl(0 0 130u 0 131u {idle*(vdd-0.12)} 132.5u {idle*(vdd-0.12)} 132.7u {idle*vdd})
 rve ve0 ve 10k
 vvo vo0 0 1.2
 rvo vo0 vout 1k
@@ -180,14 +182,14 @@ let npts = length(clkhigh)
 let rising = ((clkhigh[1,npts-1]-clkhigh[0,npts-2]) gt 0.5) and window[1,npts-1]
 let idle_edges = mean(rising)*length(rising)
 echo "idle_edges = $&idle_edges"
-meas tran ta when v(clk)=$vclkv rise=2 td=130.05u
+meas tran ta when v(clk)=$vclkv rise=1 td=131.5u
 meas tran ts when v(set)=$vclkv rise=1 td=$&ta
 let tq = ts+30n
 meas tran itop find i(vsns) at=$&tq
 meas tran vetop find v(ve) at=$&tq
 let peak_limit_ma = itop*1e6
 echo "peak_limit_ma = $&peak_limit_ma"
-meas tran ta when v(clk)=$vclkv rise=2 td=132.55u
+meas tran ta when v(clk)=$vclkv rise=1 td=132.9u
 meas tran ts when v(set)=$vclkv rise=1 td=$&ta
 let tq = ts+30n
 meas tran irail find i(vsns) at=$&tq
