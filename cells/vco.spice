@@ -60,6 +60,7 @@ xrl10 lm9 lm10 agnd rppd w=0.5u l=48u
 xrl11 lm10 lm11 agnd rppd w=0.5u l=48u
 xrl12 lm11 agnd agnd rppd w=0.5u l=48u ; twelve units, about 3 uA
 xnlvoff lv enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclv lv agnd cap_cmim w=25u l=25u ; dominant pole of the reference loop, about 1 pF
 xpld ld ld avin avin sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xplo lq ld avin avin sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xnld lq lq agnd agnd sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -70,11 +71,12 @@ xnovo sp y agnd agnd sg13_hv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=
 
 * START-UP HOLD
 * While the spill is cut, ve is tied to a replica of the VE-to-current device at the clamp
-* current, so VE does not wind up and the threshold leaves the floor from the handover. The
-* replica also takes up to 4.5 uA from the error amplifier.
+* current, so Cz does not wind up to the rail. The replica also takes up to 4.5 uA from the
+* error amplifier. Once the hold opens, the amplifier's current through Rz still moves VE at
+* once, so the spill limit bounds the first pulses.
 xphr vh ib avin avin sg13_hv_pmos w=20u l=8u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; five units, the clamp current
 xnvr vh vh sr agnd sg13_hv_nmos w=4u l=4.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; replica of xnvea
-xnenr sr en agnd agnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xnenr sr fsb agnd agnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; replica runs only during the hold, saves 10 uA
 xpho ve fs vh avin sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnho ve fsb vh agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
