@@ -22,17 +22,17 @@ xlzc ibzc ibzc avin avin sg13_hv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u 
 
 * ERROR VOLTAGE
 * First run: floor at 0.6 V, then up to the clamp at 1.8 V and back down at the same rate,
-* so the lag of the spill mirror cancels in the handover. Second run: 1.4 us at each of four
-* levels around it. Fourth run: VE at 0 V to 130 us, then ramped over 1 us to the amplifier's
-* top (0.12 V under the supply, 2.08 V at 2.2 V and ss_hot), then at the supply. A step in
-* place of the ramp stopped the run at tt with timestep too small at bat. Each source is zero
-* in the other runs.
-.param sweep=1 idle=0 vh=1.3 dve=0.04
+* so the lag of the spill mirror cancels in the handover. Second and third runs: 1.4 us at
+* each of four levels; the third then ramps VE to the amplifier's top (0.12 V under the
+* supply, 2.08 V at 2.2 V and ss_hot) and on to the supply. Fourth run: VE at 0 V. Each
+* source is zero in the other runs.
+.param sweep=1 idle=0 top=0 vh=1.3 dve=0.04
 vves ve0 vel pwl(0 {sweep*0.6} 3.5u {sweep*0.6} 3.55u {sweep*1.0} 5.05u {sweep*1.8} 6.95u {sweep*1.8} 8.45u {sweep*1.0})
-vvel vel vet pwl(0 {(1-sweep-idle)*0.6} 3.5u {(1-sweep-idle)*0.6} 3.55u {(1-sweep-idle)*(vh-2*dve)}
+vvel vel 0 pwl(0 {(1-sweep-idle)*0.6} 3.5u {(1-sweep-idle)*0.6} 3.55u {(1-sweep-idle)*(vh-2*dve)}
 + 4.95u {(1-sweep-idle)*(vh-2*dve)} 5u {(1-sweep-idle)*(vh-dve)} 6.4u {(1-sweep-idle)*(vh-dve)} 6.45u {(1-sweep-idle)*(vh+dve)}
-+ 7.85u {(1-sweep-idle)*(vh+dve)} 7.9u {(1-sweep-idle)*(vh+2*dve)})
-vvet vet 0 pwl(0 0 130u 0 131u {idle*(vdd-0.12)} 132.5u {idle*(vdd-0.12)} 132.7u {idle*vdd})
++ 7.85u {(1-sweep-idle)*(vh+dve)} 7.9u {(1-sweep-idle)*(vh+2*dve)}
++ 9.3u {(1-sweep-idle)*(vh+2*dve)} 9.8u {(1-sweep-idle)*((vh+2*dve)+top*(vdd-0.12-(vh+2*dve)))}
++ 11.2u {(1-sweep-idle)*((vh+2*dve)+top*(vdd-0.12-(vh+2*dve)))} 11.4u {(1-sweep-idle)*((vh+2*dve)+top*(vdd-(vh+2*dve)))})
 rve ve0 ve 10k
 vvo vo0 0 1.2
 rvo vo0 vout 1k
@@ -133,12 +133,14 @@ echo "gain_below_ma_per_v = $&gain_below_ma_per_v"
 echo "gain_above_ma_per_v = $&gain_above_ma_per_v"
 echo "gain_ratio = $&gain_ratio"
 
-* third run, threshold at the clamp against VE, early in the on-time and at the 2.2 V turn-off
+* third run, threshold at the clamp against VE, early in the on-time and at the 2.2 V turn-off,
+* then with VE at the amplifier's top and at the supply
 alterparam sweep=0
+alterparam top=1
 alterparam vh=1.9
 alterparam dve=0.1
 reset
-tran 1n 9.3u 0 5n
+tran 1n 12.6u 0 5n
 let tl = vector(4)
 let tl[0] = 3.6u
 let tl[1] = 5.05u
@@ -165,36 +167,36 @@ while m < 4
 end
 let clamp_gain_ma_per_v = (early[2]-early[1])/0.2
 echo "clamp_gain_ma_per_v = $&clamp_gain_ma_per_v"
-
-* fourth run, idle with VE at 0 V, then the threshold at the top of VE
-* The window holds two periods of a 16 kHz minimum current. The edges are counted on the
-* samples, because a meas that finds no edge fails the bench.
-alterparam sweep=0
-alterparam idle=1
-reset
-tran 1n 134u 0 50n
-meas tran vtop avg v(bat) from=120u to=130u
+meas tran vtop avg v(bat) from=1u to=2u
 let vclk = vtop/2
 set vclkv = "$&vclk"
-let clkhigh = v(clk) gt vclk
-let window = (time ge 10u) and (time le 130u)
-let npts = length(clkhigh)
-let rising = ((clkhigh[1,npts-1]-clkhigh[0,npts-2]) gt 0.5) and window[1,npts-1]
-let idle_edges = mean(rising)*length(rising)
-echo "idle_edges = $&idle_edges"
-meas tran ta when v(clk)=$vclkv rise=1 td=131.5u
+meas tran ta when v(clk)=$vclkv rise=1 td=10.2u
 meas tran ts when v(set)=$vclkv rise=1 td=$&ta
 let tq = ts+30n
 meas tran itop find i(vsns) at=$&tq
 meas tran vetop find v(ve) at=$&tq
 let peak_limit_ma = itop*1e6
 echo "peak_limit_ma = $&peak_limit_ma"
-meas tran ta when v(clk)=$vclkv rise=1 td=132.9u
+meas tran ta when v(clk)=$vclkv rise=1 td=11.7u
 meas tran ts when v(set)=$vclkv rise=1 td=$&ta
 let tq = ts+30n
 meas tran irail find i(vsns) at=$&tq
 let peak_rail_ma = irail*1e6
 echo "peak_rail_ma = $&peak_rail_ma"
+
+* fourth run, idle with VE at 0 V
+* The window holds two periods of a 16 kHz minimum current. The edges are counted on the
+* samples, because a meas that finds no edge fails the bench.
+alterparam idle=1
+alterparam top=0
+reset
+tran 1n 130u 0 50n
+let clkhigh = v(clk) gt $vclkv
+let window = time ge 10u
+let npts = length(clkhigh)
+let rising = ((clkhigh[1,npts-1]-clkhigh[0,npts-2]) gt 0.5) and window[1,npts-1]
+let idle_edges = mean(rising)*length(rising)
+echo "idle_edges = $&idle_edges"
 .endc
 
 .end
