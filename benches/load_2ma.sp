@@ -17,7 +17,7 @@ vsense out sense 0
 rload load 0 600
 
 * STARTING STATE
-.param ve_tt=0.71 ve_ss_cold=0.789 ve_ss_hot=0.731 ve_ff_hot=0.752
+.param ve_tt=0.67 ve_ss_cold=0.72 ve_ss_hot=0.67 ve_ff_hot=0.69
 .include start.inc
 
 .control

@@ -17,7 +17,7 @@ vsense out sense 0
 rload load 0 24
 
 * STARTING STATE
-.param ve_tt=1.486 ve_ss_cold=1.484 ve_ss_hot=1.651 ve_ff_hot=1.549
+.param ve_tt=1.24 ve_ss_cold=1.254 ve_ss_hot=1.346 ve_ff_hot=1.257
 .include start.inc
 
 .control

@@ -20,7 +20,7 @@ rload load 0 240
 istep load 0 pwl(0 0 11u 0 12u 45m)
 
 * STARTING STATE
-.param ve_tt=0.88 ve_ss_cold=0.86 ve_ss_hot=0.87 ve_ff_hot=0.86
+.param ve_tt=0.81 ve_ss_cold=0.80 ve_ss_hot=0.80 ve_ff_hot=0.77
 .include start.inc
 
 .control

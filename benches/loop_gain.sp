@@ -24,7 +24,7 @@ vtone188k inj3 inj2 sin(0 2m 187.5k 0 0 200)
 vtone250k sense inj3 sin(0 2m 250k 0 0 310)
 
 * STARTING STATE
-.param ve_tt=1.24 ve_ss_cold=1.484 ve_ss_hot=1.651 ve_ff_hot=1.549
+.param ve_tt=1.24 ve_ss_cold=1.254 ve_ss_hot=1.346 ve_ff_hot=1.257
 .include start.inc
 
 .control

@@ -24,7 +24,7 @@ vtone75k inj3 inj2 sin(0 2m 75k 0 0 200)
 vtone100k sense inj3 sin(0 2m 100k 0 0 310)
 
 * STARTING STATE
-.param ve_tt=0.81 ve_ss_cold=0.86 ve_ss_hot=0.87 ve_ff_hot=0.86
+.param ve_tt=0.81 ve_ss_cold=0.80 ve_ss_hot=0.80 ve_ff_hot=0.77
 .include start.inc
 
 .control
