@@ -46,8 +46,8 @@ xpramp ramp z avin avin sg13_hv_pmos w=20u l=8u ng=10 as=4.4p ad=3.8p ps=28.4u p
 * the limit, and the overflow diode takes the rest, which is drawn back out of sp.
 xplv lv ib avin avin sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 uA
 xnlv lv lr agnd agnd sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same device and current as the floor reference
-xnlf ld lv lr agnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrl1 lr lm1 agnd rppd w=0.5u l=48u
+xnlf ld lv lr agnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; follower as xnfr in peak_comp
+xrl1 lr lm1 agnd rppd w=0.5u l=48u ; the floor string's unit
 xrl2 lm1 lm2 agnd rppd w=0.5u l=48u
 xrl3 lm2 lm3 agnd rppd w=0.5u l=48u
 xrl4 lm3 lm4 agnd rppd w=0.5u l=48u
@@ -59,15 +59,15 @@ xrl9 lm8 lm9 agnd rppd w=0.5u l=48u
 xrl10 lm9 lm10 agnd rppd w=0.5u l=48u
 xrl11 lm10 lm11 agnd rppd w=0.5u l=48u
 xrl12 lm11 agnd agnd rppd w=0.5u l=48u ; twelve units, about 3 uA
-xnlvoff lv enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnlvoff lv enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; parks the reference while disabled
 xclv lv agnd cap_cmim w=25u l=25u ; dominant pole of the reference loop, about 1 pF
-xpld ld ld avin avin sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xplo lq ld avin avin sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xnld lq lq agnd agnd sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpld ld ld avin avin sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; long pair, 3 uA copied at unity
+xplo lq ld avin avin sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; matches xpld
+xnld lq lq agnd agnd sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; low overdrive, so y sits well under the overflow diode's threshold below the limit
 xnlim y lq agnd agnd sg13_hv_nmos w=68u l=4u ng=17 as=13.36p ad=12.16p ps=78.68u pd=70.08u ; seventeen units, spill limit near 0.62 of the floor
 xpslim y x avin avin sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; copy of the spill
 xnovd y y agnd agnd sg13_hv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; wide, takes up to 0.4 mA at the top of VE
-xnovo sp y agnd agnd sg13_hv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xnovo sp y agnd agnd sg13_hv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; matches xnovd
 
 * START-UP HOLD
 * While the spill is cut, ve is tied to a replica of the VE-to-current device at the clamp
@@ -77,8 +77,8 @@ xnovo sp y agnd agnd sg13_hv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=
 xphr vh ib avin avin sg13_hv_pmos w=20u l=8u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; five units, the clamp current
 xnvr vh vh sr agnd sg13_hv_nmos w=4u l=4.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; replica of xnvea
 xnenr sr fsb agnd agnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; replica runs only during the hold, saves 10 uA
-xpho ve fs vh avin sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnho ve fsb vh agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpho ve fs vh avin sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small, passes at most 4.5 uA
+xnho ve fsb vh agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum size, helps xpho at 2.2 V
 
 * FOLDBACK
 * The foldback current is returned into the charging node only. Sunk from x, it would come back
