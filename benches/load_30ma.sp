@@ -17,7 +17,7 @@ vsense out sense 0
 rload load 0 40
 
 * STARTING STATE
-.param ve_tt=1.112 ve_ss_cold=1.083 ve_ss_hot=1.139 ve_ff_hot=1.188
+.param ve_tt=1.08 ve_ss_cold=1.083 ve_ss_hot=1.139 ve_ff_hot=1.188
 .include start.inc
 
 .control
