@@ -17,7 +17,7 @@ vsense out sense 0
 rload load 0 12
 
 * STARTING STATE
-.param ve_tt=1.575 ve_ss_cold=1.59 ve_ss_hot=1.745 ve_ff_hot=1.547
+.param ve_tt=1.54 ve_ss_cold=1.59 ve_ss_hot=1.745 ve_ff_hot=1.547
 .include start.inc
 
 .control
