@@ -24,7 +24,7 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 - **Spill limit under 200 mA at ss_hot.** With fifteen units in the limit sink the threshold topped out at 196.6 mA at ss_hot (225 mA at tt). The spill limit came to about 0.55 of the floor, where the resistor and device ratios gave 0.6. The sink now has seventeen units, for 212 to 266 mA over the corners.
 - **Idle edge count stopped vco_peak.** The first count measured each clock edge with a meas, and a meas that finds no edge makes signoff drop every figure of the bench, so a correct idle VCO read as not measured. The edges are now counted on the samples.
 - **Timestep too small at bat in vco_peak.** A 50 ns step of VE from 0 V to 2.88 V in the 50 ns-step idle run stopped at tt, and a 1 us ramp still stopped at ff_hot, both near 131 us. The top of VE is now measured at the end of the third run, which uses a 5 ns maximum step, and the idle run holds VE at 0 V.
-- **Start-up step at the release of the spill cut.** With VE at its rail during the cut, the whole spill of a railed VE reached the threshold in one step when the cut opened (418 mA at tt). VE is now held at a replica of the VE-to-current device while the spill is cut, and the spill is limited. The amplifier is still saturated when the hold opens, and its 4.5 uA through Rz takes VE to its top at once, so the first pulses run at the spill limit plus the comparator's overshoot (280.6 mA at 43.6 us at tt, startup_short, 80 us scratch copy of startup_en). The threshold does not yet follow the soft start.
+- **Start-up step at the release of the spill cut.** With VE at its rail during the cut, the whole spill of a railed VE reached the threshold in one step when the cut opened (418 mA at tt). VE is now held at a replica of the VE-to-current device while the spill is cut, and the spill is limited. The amplifier is still saturated when the hold opens, and its 4.5 uA through Rz takes VE to its top at once, so the first pulses run at the spill limit and above it (280.6 mA at 43.6 us at tt, 37 mA over the 243 mA limit, and 337.3 mA at 54.8 us at ff_hot, 72 mA over its 265 mA limit, in an 80 us scratch copy of startup_en). At ff_hot VE stays at its rail for about 16 us after the release. The threshold does not yet follow the soft start, and the excess over the limit has not been traced.
 
 ## peak_comp
 
