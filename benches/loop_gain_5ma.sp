@@ -26,7 +26,7 @@ vtone100k inj3 inj2 sin(0 2m 100k 0 0 160)
 vtone140k sense inj3 sin(0 2m 140k 0 0 220)
 
 * STARTING STATE
-.param ve_tt=0.88 ve_ss_cold=0.86 ve_ss_hot=0.87 ve_ff_hot=0.86
+.param ve_tt=0.81 ve_ss_cold=0.80 ve_ss_hot=0.80 ve_ff_hot=0.77
 .include start.inc
 
 .control
