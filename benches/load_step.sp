@@ -11,13 +11,15 @@ Appvane load_step: 5 to 50 mA load step with a 1 us edge
 .include board.inc
 
 * ENABLE AND LOAD
-* The load steps from 5 to 50 mA with a 1 us edge at 11 us, after at least three SFM cycles
-* at every corner, and the run holds the 30 us that the recovery may take.
+* The load steps from 5 to 50 mA with a 1 us edge at 9.5 us. Three SFM turn-on edges must fall
+* before it for the pre-step level, and at ss_cold, the slowest SFM corner, the third falls at
+* 8.2 us (7.5 us at ss_hot), so the step keeps 1.3 us of margin, about 40 % of a period. The
+* run holds the 30 us that the recovery may take.
 ven ensrc 0 {vdd}
 ren ensrc en 1k
 vsense out sense 0
 rload load 0 240
-istep load 0 pwl(0 0 11u 0 12u 45m)
+istep load 0 pwl(0 0 9.5u 0 10.5u 45m)
 
 * STARTING STATE
 .param ve_tt=0.88 ve_ss_cold=0.86 ve_ss_hot=0.87 ve_ff_hot=0.86
@@ -27,7 +29,7 @@ istep load 0 pwl(0 0 11u 0 12u 45m)
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.gp) v(pvin)
-tran 2n 41u 0 2n
+tran 2n 39.5u 0 2n
 wrdata wave.txt v(out) v(xdut.gp) v(pvin)
 .endc
 .end
