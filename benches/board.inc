@@ -29,6 +29,11 @@ xpvin pvin_b pvin bond_wire
 xpgnd 0 pgnd bond_wire
 xsw sw_b sw bond_wire
 
+* The operating point is solved with the die's pvin and pgnd held at the cell voltage and
+* ground, as the lossless pins held them. With the pin resistance free, Newton ran into NaN at
+* bat and the operating point of load_step at tt failed.
+.ic v(pvin)={vdd} v(pgnd)=0
+
 * REFERENCE
 vrefsrc refsrc 0 0.6
 rref refsrc vref 10k
