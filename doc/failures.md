@@ -57,6 +57,7 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 - **Looser tolerances still stop at bat.** In this round reltol 1e-3 or 3e-4, trapezoidal integration, a 1 ns maximum step with reltol 1e-3 and chgtol 1e-13 or 3e-13 stopped load_30ma at tt within 0.5 to 1.6 us. With every node saved, each stop followed a 2 ns step onto a regenerative edge (the VCO reset latch, the peak comparator's output stage). Newton failed there, the step was cut by eight at each retry, and below a picosecond the 10 uF input capacitor (C over the step) swamped the matrix, so bat is named. The tolerances stay (Attempts at the sign-off budget).
 - **Switching edges counted twice.** With the slower gate edges of the driver, gp can cross half the supply twice within 0.1 ns on its Miller plateau, and the measure counted a short extra cycle that held only the valley current. At 100 mA one such edge turned a peak spread of about 6 % into 22.3 %. The edge finder now needs the gate to leave a band of a quarter of the supply on both sides before it counts another edge.
 - **Output sags at 100 mA, 2.2 V and ss_hot.** make long gave 1.1586 V with VE at the 2.08 V top of the amplifier's range and the peak threshold near 154 mA, so the inductor averages only 74 mA. The current limit at the top of VE must rise by about 15 % at that corner. Open.
+- **Operating point failed with resistive pins.** With each pin a bond wire (57 mOhm and two skin-effect sections), the operating point of load_step at tt failed: gmin and source stepping failed, and the transient operating point stopped with NaN at bat. A one-section variant failed the same way in load_2ma at tt, while the other decks converged. The board now holds the die's pvin and pgnd at the cell voltage and ground with `.ic` while the operating point is solved, as the lossless pins did, and the transient starts from that state.
 
 ## pwm_logic
 
