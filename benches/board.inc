@@ -13,9 +13,9 @@ vagnd agnd 0 0
 * 27 C (2.44 uOhm cm at 20 C, tc1 3.4e-3 per K). Skin effect takes away the inside inductance
 * and raises the resistance as the depth falls below the 12.5 um radius (2.5 um at 1 GHz). The
 * two R-L sections across 51 pH of the inside inductance follow the round-wire (Bessel) impedance
-* within 4 % from 100 MHz to 5 GHz: 64, 155, 209 and 347 mOhm at 0.1, 1, 2 and 5 GHz, where the
-* pins ring with the die (sw rings near 2.4 GHz on its 4.4 pF). Proximity, lead frame and board
-* losses are left out, so the damping is, if anything, too light.
+* within 4 % from 100 MHz to 5 GHz: 64, 155, 209 and 347 mOhm at 0.1, 1, 2 and 5 GHz, which
+* covers the ring of pvin against pgnd near 2 GHz. Proximity, lead frame and board losses are
+* left out, so the damping is, if anything, too light.
 .subckt bond_wire board die
 rdc board outer 57m tc1=3.4e-3
 louter outer inner 948p

@@ -34,7 +34,7 @@ The top level `cells/buck.spice` only wires the eight leaf cells (bias, error_am
 
 ## Results
 
-Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only). The figures come from the sign-off run of `signoff/appvane.toml` by the `.ci/run` of commit 4f2835c, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list) for the models configuration and SIGNOFF PASS for the power core. The board has 1 nH in each of pvin, pgnd and sw. Rows not met are in `signoff/pending` with their figures and reasons.
+Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only). The figures come from the sign-off run of `signoff/appvane.toml` by the `.ci/run` of commit 4f2835c, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list) for the models configuration and SIGNOFF PASS for the power core. The board of that run had a lossless 1 nH in each of pvin, pgnd and sw. Each pin is now a bond wire with its resistance and skin-effect loss, which lowers the efficiency at 30 mA by about 0.5 points (Attempts at the sign-off budget). Rows not met are in `signoff/pending` with their figures and reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ The whole of CI (`.ci/run` on a clean clone of commit 4f2835c, with an empty HOM
 | bias_startup | 3 runs | 10 373, 22 s | 10 353, 18 s | 10 323, 17 s | 10 354, 17 s |
 | pwm_logic | 2 us | 21 383, 16 s | 21 127, 17 s | 20 910, 16 s | 21 375, 17 s |
 
-The seconds are those of each run in the sign-off run above, from the start of its deck to the end of its log. The 30-sample mismatch benches at tt took 9 s (sense_match), 54 s (ea_offset), 133 s (peak_trip_match), 296 s (zcd_trip_match) and 577 s (vco_clamp_match) in all.
+The seconds are those of each run in the sign-off run above, from the start of its deck to the end of its log. load_step now runs 39.5 us with the step at 9.5 us, and `doc/attempts/ci_budget.md` gives the cost at tt of every converter bench with the bond wire pins. The 30-sample mismatch benches at tt took 9 s (sense_match), 54 s (ea_offset), 133 s (peak_trip_match), 296 s (zcd_trip_match) and 577 s (vco_clamp_match) in all.
 
 ## Using it
 
@@ -131,7 +131,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block, and the top level buck |
-| benches/ | ngspice decks, one a figure group; `board.inc` holds the cell, input capacitor, reference and output filter shared by the converter decks |
+| benches/ | ngspice decks, one a figure group; `board.inc` holds the cell, input capacitor, package pins, reference and output filter shared by the converter decks |
 | measure/ | Python measurements called by the benches' post step (efficiency, frequency, ripple, step response, loop gain, start-up) |
 | layout/ | KLayout Python scripts of the power-stage core: the drawing, the extraction and the snapshot in `doc/power_core_layout.png` |
 | tests/ | pytest tests of the measurements on synthetic waveforms (`tests/cases/`) and the planted fault patches (`tests/faults/`) |

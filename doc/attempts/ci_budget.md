@@ -32,4 +32,65 @@ The cost came down instead through the windows of the decks, with every corner a
 | load_50ma | window 6 to 14 us | window 4 to 12 us | as load_30ma |
 | vco_clamp_match | VE step at 3 us, 5.4 us | VE step at 1.5 us, 4 us | the bias settles within 0.8 us at every corner and crossing |
 
-load_step keeps its 41 us, because the step must come after three SFM cycles (only three edges fall before 11 us at ss_cold) and the record must hold the 30 us that the recovery row allows.
+load_step kept its 41 us in that round, because the step must come after three SFM cycles (only three edges fall before 11 us at ss_cold) and the record must hold the 30 us that the recovery row allows.
+
+## Package pins
+
+The lossless 1 nH pins were replaced by a bond wire model (`benches/board.inc`). Each of pvin, pgnd and sw is one gold wire of 25 um diameter and 1.13 mm, which keeps the 1 nH of partial inductance. The wire has 57 mOhm at 27 C (48 mOhm at -20 C, 68 mOhm at 85 C), and two R-L sections across its 51 pH of inner inductance follow the skin-effect resistance of a round wire within 4 % from 0.1 to 5 GHz.
+
+| Frequency | Skin depth in gold | Wire (Bessel) | Model |
+|---|---|---|---|
+| 100 MHz | 7.9 um | 64 mOhm | 64 mOhm |
+| 1 GHz | 2.5 um | 158 mOhm | 155 mOhm |
+| 2 GHz | 1.8 um | 216 mOhm | 209 mOhm |
+| 5 GHz | 1.1 um | 333 mOhm | 347 mOhm |
+
+pvin and pgnd ring at about 2 GHz against the 3 pF or so of the die between them. There the loop of two wires has about 0.42 ohm against a characteristic impedance near 25 ohm, a Q of about 60.
+
+The figures below are from load_30ma, `signoff sim signoff/appvane.toml load_30ma`, with the schematic cells and the extracted power core. The lossless runs shared the 8 cores with eight other simulations, the bond wire runs with six to seven, so their CPU seconds are not comparable and the time points are the measure.
+
+| Corner | Pins | Commit | Run folder | Time points | CPU (s) | efficiency_pct | gate_max_v (V) |
+|---|---|---|---|---|---|---|---|
+| tt | lossless 1 nH | e857dcf | runs_board/l30_tt_lossless | 53 451 | about 662 | 92.440 | 3.2285 |
+| tt | bond wire | 9057091 | runs_board/l30_tt_bond | 53 985 | 542 | 91.914 | 3.2143 |
+| ff_hot | lossless 1 nH | e857dcf | runs_board/l30_ff_lossless | 56 024 | about 690 | 89.800 | 3.5812 |
+| ff_hot | bond wire | 9057091 | runs_board/l30_ff_bond | 57 703 | 580 | 89.252 | 3.5586 |
+
+The bond wires add 1.0 % of time points at tt and 3.0 % at ff_hot. The pvin-to-pgnd ring after the high-side turn-on dies within about 4 ns (8 periods at 2.0 GHz) even with the lossless pins, and a cycle holds as many steps under 100 ps (1615 lossless, 1633 with the wires, at tt). The points go to the switching edges themselves, which a physical pin does not shorten. The 25 % of the earlier trial came from 10 ohm across each pin, which is 6.1 ohm in series at 2 GHz, about 30 times the wire's loss.
+
+The efficiency falls by 0.53 points at tt and by 0.55 at ff_hot. The wires' DC resistance, applied to the RMS currents of the lossless runs (45.3 mA in sw, 29.9 mA in pvin and 34.1 mA in pgnd at tt), dissipates 0.234 mW at tt and 0.272 mW at ff_hot, which predicts 0.55 and 0.61 points, so the DC resistance accounts for the whole change. The largest gate voltage falls by 0.014 V at tt and 0.023 V at ff_hot.
+
+With the wire resistance in the supply path, the operating point of load_step at tt failed: gmin and source stepping failed, and the transient operating point stopped with NaN at bat. The board now holds the die's pvin and pgnd at the cell voltage and ground while the operating point is solved, as the lossless pins did, and releases them for the transient. The runs in the table above converged without that hold. With it, each of the seven converter decks, cut to 30 ns, converges at tt, ss_cold, ss_hot and ff_hot (ccm_100ma at 2.2 V) with no gmin or source stepping failure (commit 2a20bb2, runs_board/opfinal and runs_board/opfinal_ccm).
+
+## Load step
+
+The step now starts at 9.5 us and the run ends at 39.5 us. measure/step.py needs three turn-on edges between 1 us and the step for its pre-step level. Scout runs of the first 10 to 12 us put the third edge at 8.2 us at ss_cold (1.9, 5.0 and 8.2 us), at 7.5 us at ss_hot and at 4.9 us at ff_hot, so the step keeps 1.3 us, about 40 % of a period, at the slowest corner. The 30 us after the step are kept.
+
+| Corner | Deck | Commit | Run folder | Undershoot (mV) | Recovery (us) | Time points | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 41 us, step at 11 us | 2c7de6e, scratch copy of the deck before it | runs_board/step_old_ss_cold | 20.378 | 13.398 | 113 170 | 1041 |
+| ss_cold | 39.5 us, step at 9.5 us | 2c7de6e | runs_board/step_new_ss_cold | 20.417 | 13.301 | 111 884 | 1011 |
+| tt | 41 us, step at 11 us, lossless pins | 4f2835c | sign-off run in the README | 20.9 | 12.4 | 127 989 | 1396 (run seconds) |
+| tt | 39.5 us, step at 9.5 us | 2a20bb2 | runs_board/step_new_tt | 20.671 | 12.457 | 126 010 | 1185 |
+
+Both decks at ss_cold ran with the bond wire pins. The old deck was not run at tt with them, so the tt row before the change is that of the sign-off run, with the lossless pins. At tt the new deck still has four edges before the step (1.3, 3.4, 5.8 and 8.5 us). The SFM part of the run is cheap, about 500 points a microsecond between pulses and 1500 to 2400 a pulse, so taking 1.5 us off before the step saves only about 1 % of the points.
+
+## Converter benches at tt
+
+Every converter bench was run once at tt with the bond wire pins and the new load_step, through `signoff sim signoff/appvane.toml BENCH --corner tt`, on the schematic cells with the extracted power core. The CPU seconds are those of the ngspice process, which shared the 8 cores with four to seven other simulations.
+
+| Bench | Commit | Run folder | Time points | CPU (s) | Sign-off run of 4f2835c | Points against it | Figure |
+|---|---|---|---|---|---|---|---|
+| load_2ma | 2a20bb2 | runs_board/t4_load_2ma | 44 935 | 297 | 44 448, 279 s | +1.1 % | fsw 121.06 kHz, period spread 5.88 % |
+| load_30ma | 9057091 | runs_board/l30_tt_bond | 53 985 | 542 | 53 451, 515 s | +1.0 % | efficiency 91.914 % |
+| load_50ma | 2a20bb2 | runs_board/t4_load_50ma | 47 186 | 436 | 46 647, 461 s | +1.2 % | gate 3.2357 V |
+| load_step | 2a20bb2 | runs_board/step_new_tt | 126 010 | 1185 | 127 989, 1396 s | -1.5 % | undershoot 20.671 mV |
+| loop_gain | 2a20bb2 | runs_board/t4_loop_gain | 70 700 | 609 | 69 935, 804 s | +1.1 % | phase margin 55.91 deg |
+| loop_gain_5ma | 2a20bb2 | runs_board/t4_loop_gain_5ma | 47 767 | 328 | 47 186, 401 s | +1.2 % | phase margin 63.82 deg |
+| ccm_100ma, 2.2 V | 2a20bb2 | runs_board/t4_ccm_100ma | 39 047 | 384 | 39 666, 432 s | -1.6 % | peak spread 0.84 % |
+
+The load_30ma run is that of the pin table, before the operating-point hold, which adds about 200 points at the start of a run.
+
+We estimate the whole sign-off from the README table. Each converter bench's run seconds at every corner are scaled by its ratio of time points at tt, the other benches and the mismatch benches are kept, and the 5.8 minutes of the 271-minute run that the table does not hold (faults, power core, tests and layout) are added. That gives about 271 CPU minutes, against 271 for the sign-off run of 4f2835c. ccm_100ma at a second corner adds about 7 minutes, for about 278, and the longer vco_peak is not included, because its new length is not known to us. The aim is 190 CPU minutes, so these changes do not reach it. On 2 cores the same work would take about 140 minutes, over the 120 of CI.
+
+We also looked at the settling of the other decks. load_2ma keeps its 10 us. Measured on its tt waveform cut to 54 us, a window from 4 us would take in the first SFM periods, which grow from 5.0 to 8.5 us, and the period spread would read 12.8 % against 5.9 %.
