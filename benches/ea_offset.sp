@@ -22,7 +22,7 @@ xldzc ibzc ibzc avin avin sg13_hv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u
 vref refsrc 0 0.6
 rref refsrc vref 10k
 vout vout 0 1.2
-xea avin 0 en ib vref vout ve error_amp
+xea avin 0 en ib vref vout ve 0 error_amp
 cve ve 0 0.2p
 xvco 0 ve 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; VCO input gate
 

@@ -14,7 +14,8 @@ Appvane load_step: 5 to 50 mA load step with a 1 us edge
 * The load steps from 5 to 50 mA with a 1 us edge at 9.5 us. Three SFM turn-on edges must fall
 * before it for the pre-step level, and at ss_cold, the slowest SFM corner, the third falls at
 * 8.2 us (7.5 us at ss_hot), so the step keeps 1.3 us of margin, about 40 % of a period. The
-* run holds the 30 us that the recovery may take.
+* run ends 24 us after the step, and the measure wants the output back in its band for the last
+* 4 us, so a recovery longer than 20 us reads as a miss although 30 us are allowed.
 ven ensrc 0 {vdd}
 ren ensrc en 1k
 vsense out sense 0
@@ -29,7 +30,7 @@ istep load 0 pwl(0 0 9.5u 0 10.5u 45m)
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.gp) v(pvin)
-tran 2n 39.5u 0 2n
+tran 2n 33.5u 0 2n
 wrdata wave.txt v(out) v(xdut.gp) v(pvin)
 .endc
 .end

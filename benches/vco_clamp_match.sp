@@ -31,10 +31,11 @@ rsw avin sw 100
 rsns avin sns 1k
 vbl bl0 0 {vdd}
 rbl bl0 blank 1k
-xvco avin 0 en ibvco ve vout clk set ramp spill vco
+xvco avin 0 en ibvco ve vout clk set ramp spill hold vco
 xpeak avin 0 avin en ibpk spill ramp sns sw gp blank rst peak_comp
 cclk clk 0 20f ; pwm_logic input
 cset set 0 20f ; pwm_logic input
+chold hold 0 5f ; error_amp input
 crst rst 0 20f ; pwm_logic input
 
 .tran 1n 4u 0 5n

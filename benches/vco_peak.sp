@@ -51,11 +51,12 @@ vbl bl0 0 0
 rbl bl0 blank 1k
 
 * CELLS
-xvco avin 0 en ibv ve vout clk set ramp spillv vco
+xvco avin 0 en ibv ve vout clk set ramp spillv hold vco
 vspill spillv spill 0
 xpeak avin 0 pvin en ibp spill ramp sns sw gp blank rst peak_comp
 cclk clk 0 20f ; pwm_logic input
 cset set 0 20f ; pwm_logic input
+chold hold 0 5f ; error_amp input
 crst rst 0 20f ; pwm_logic input
 
 .control

@@ -2,8 +2,8 @@
 
 * BIAS AND LOOP
 xbias avin agnd en ib_ea ib_vco ib_pk ib_zc ready bias
-xamp avin agnd en ib_ea vref vout ve error_amp
-xvco avin agnd en ib_vco ve vout clk set ramp spill vco
+xamp avin agnd en ib_ea vref vout ve hold error_amp
+xvco avin agnd en ib_vco ve vout clk set ramp spill hold vco
 
 * COMPARATORS
 xpeak avin agnd pvin en ib_pk spill ramp sns sw gp blank rst peak_comp
@@ -21,6 +21,7 @@ cwib_vco ib_vco agnd 10f ; estimate
 cwib_pk ib_pk agnd 10f ; estimate
 cwib_zc ib_zc agnd 10f ; estimate
 cwclk clk agnd 10f ; estimate
+cwhold hold agnd 10f ; estimate
 cwset set agnd 10f ; estimate
 cwblank blank agnd 10f ; estimate
 cwrst rst agnd 10f ; estimate

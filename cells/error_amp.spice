@@ -1,4 +1,4 @@
-.subckt error_amp avin agnd en ib vref vout ve
+.subckt error_amp avin agnd en ib vref vout ve hold
 
 * ENABLE INVERTER
 xmpen enb en avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -40,6 +40,7 @@ xmno2 ve o1 agnd agnd sg13_hv_nmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=
 xmpssi vss ib avin avin sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 60 nA
 xcss vss agnd cap_cmim w=82u l=82u ; 10 pF, 0.6 V in about 100 us
 xmnssr vss enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnsst vss hold vfb agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; soft start follows vfb during the start-up hold, 10 pF settles in well under 1 us
 
 * SHUTDOWN CLAMPS
 xmnveoff ve enb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,4 +1,4 @@
-.subckt vco avin agnd en ib ve vout clk set ramp spill
+.subckt vco avin agnd en ib ve vout clk set ramp spill hold
 
 * ENABLE
 xenp enb en avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -71,14 +71,14 @@ xnovo sp y agnd agnd sg13_hv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=
 
 * START-UP HOLD
 * While the spill is cut, ve is tied to a replica of the VE-to-current device at the clamp
-* current, so Cz does not wind up to the rail. The replica also takes up to 4.5 uA from the
-* error amplifier. Once the hold opens, the amplifier's current through Rz still moves VE at
-* once, so the spill limit bounds the first pulses.
+* current, so Cz does not wind up to the rail. The hold output also ties the error amplifier's
+* soft start to the divided output, so the amplifier leaves the hold balanced and VE does not
+* step by its full current through Rz when the spill opens.
 xphr vh ib avin avin sg13_hv_pmos w=20u l=8u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; five units, the clamp current
 xnvr vh vh sr agnd sg13_hv_nmos w=4u l=4.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; replica of xnvea
-xnenr sr fsb agnd agnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; replica runs only during the hold, saves 10 uA
+xnenr sr hold agnd agnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; replica runs only during the hold, saves 10 uA
 xpho ve fs vh avin sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small, passes at most 4.5 uA
-xnho ve fsb vh agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum size, helps xpho at 2.2 V
+xnho ve hold vh agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum size, helps xpho at 2.2 V
 
 * FOLDBACK
 * The foldback current is returned into the charging node only. Sunk from x, it would come back
@@ -96,9 +96,9 @@ xpfz z fp avin avin sg13_hv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9
 * threshold stays at its floor until vout is near its foldback level.
 xnfs fs fa agnd agnd sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0 to 0.9 uA
 xpfs fs ib avin avin sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.5 uA reference
-xpfi fsb fs avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnfi fsb fs agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpcut spill fsb sp avin sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; wide, a few mV in series with the spill
+xpfi hold fs avin avin sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnfi hold fs agnd agnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpcut spill hold sp avin sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; wide, a few mV in series with the spill
 
 * RAMP CAPACITOR
 * The ramp rises from agnd to the trip level. The gate capacitor sits against avin, so a supply
@@ -215,7 +215,7 @@ cwsa sa agnd 3f ; estimate
 cwsb sb agnd 3f ; estimate
 cwfp fp agnd 5f ; estimate
 cwfs fs agnd 3f ; estimate
-cwfsb fsb agnd 3f ; estimate
+cwhold hold agnd 3f ; estimate
 cwsp sp agnd 5f ; estimate
 cwenb enb agnd 3f ; estimate
 cwt11 t11 agnd 2f ; estimate

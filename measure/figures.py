@@ -115,8 +115,8 @@ def undershoot(time, signal, before, step_at, stop):
     return level - np.min(signal[after])
 
 
-def recovery(time, averaged, level, band, step_at):
-    """Time from step_at until averaged stays within band of level to the end of the record."""
+def recovery(time, averaged, level, band, step_at, hold=0.0):
+    """Time from step_at until averaged stays within band of level to the end of the record, at least hold before it."""
     after = time >= step_at
     outside = after & (np.abs(averaged - level) > band)
     if not np.any(outside):
@@ -124,6 +124,8 @@ def recovery(time, averaged, level, band, step_at):
     last = np.nonzero(outside)[0][-1]
     if last >= len(time) - 1:
         raise MeasureError("the output is still outside its band at the end of the run")
+    if time[-1] - time[last + 1] < hold:
+        raise MeasureError(f"the output is back in its band only {1e6 * (time[-1] - time[last + 1]):.3g} us before the end of the run")
     return time[last + 1] - step_at
 
 

@@ -226,6 +226,14 @@ def test_unrecovered_output_fails(tmp_path):
         step_figures(tmp_path, [(10e-6, 0.030, 1e-3)])
 
 
+def test_short_hold_after_recovery_fails(tmp_path):
+    path = synthetic.step(tmp_path / "wave.txt", [(10e-6, 0.030, 10e-6)], stop=21e-6)
+    columns = read(path, step.COLUMNS, 21e-6)
+    assert step.step_figures(columns, 10e-6, 2e-6, hold=1e-6)["recovery_us"] == pytest.approx(9.4, abs=0.4)
+    with pytest.raises(MeasureError, match="before the end"):
+        step.step_figures(columns, 10e-6, 2e-6, hold=4e-6)
+
+
 # LOOP GAIN
 
 TONES = [10e3, 30e3, 50e3, 70e3, 90e3, 110e3, 130e3, 150e3]
