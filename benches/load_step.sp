@@ -12,10 +12,10 @@ Appvane load_step: 5 to 50 mA load step with a 1 us edge
 
 * ENABLE AND LOAD
 * The load steps from 5 to 50 mA with a 1 us edge at 9.5 us. Three SFM turn-on edges must fall
-* before it for the pre-step level, and at ss_cold, the slowest SFM corner, the third falls at
-* 8.2 us (7.5 us at ss_hot), so the step keeps 1.3 us of margin, about 40 % of a period. The
-* run ends 24 us after the step, and the measure wants the output back in its band for the last
-* 4 us, so a recovery longer than 20 us reads as a miss although 30 us are allowed.
+* between 0.5 us and the step for the pre-step level. At ss_cold, the slowest SFM corner, they
+* fall at 0.89, 4.22 and 7.75 us (0.93, 3.34 and 6.30 us at ss_hot). The run ends 24 us after
+* the step, and the measure wants the output back in its band for the last 4 us, so a recovery
+* longer than 20 us reads as a miss although 30 us are allowed.
 ven ensrc 0 {vdd}
 ren ensrc en 1k
 vsense out sense 0

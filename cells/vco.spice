@@ -15,11 +15,11 @@ xpmin2 ramp ib mn2 avin sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.
 
 * TRIP REFERENCE
 xrt1 trip t11 agnd rppd w=0.5u l=48u
-xrt2 t11 t10 agnd rppd w=0.5u l=48u
-xrt3 t10 t9 agnd rppd w=0.5u l=48u
+xrt2 t11 fref agnd rppd w=0.5u l=48u
+xrt3 fref t9 agnd rppd w=0.5u l=48u
 xrt4 t9 t8 agnd rppd w=0.5u l=48u
-xrt5 t8 fref agnd rppd w=0.5u l=48u
-xrt6 fref t6 agnd rppd w=0.5u l=48u
+xrt5 t8 t7 agnd rppd w=0.5u l=48u
+xrt6 t7 t6 agnd rppd w=0.5u l=48u
 xrt7 t6 t5 agnd rppd w=0.5u l=48u
 xrt8 t5 t4 agnd rppd w=0.5u l=48u
 xrt9 t4 t3 agnd rppd w=0.5u l=48u
@@ -81,11 +81,14 @@ xpho ve fs vh avin sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 xnho ve hold vh agnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum size, helps xpho at 2.2 V
 
 * FOLDBACK
+* The foldback holds the frequency down until vout is about 0.5 V. Below about 0.45 V at 3.3 V,
+* the clamp frequency with the minimum on-time of blanking and comparator delay adds more current
+* each cycle than the off-time takes away, and the inductor current ratchets up.
 * The foldback current is returned into the charging node only. Sunk from x, it would come back
 * out of the spill mirror and raise the peak threshold while vout is low.
 xpftail ft ib avin avin sg13_hv_pmos w=1.8u l=8u ng=2 as=0.612p ad=0.342p ps=4.96u pd=2.56u ; 0.9 uA
 xpfa fa vout ft ft sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide linear range
-xpfb agnd fref ft ft sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpfb agnd fref ft ft sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; at 10/12 of the trip level, about 0.5 V
 xnfd fa fa agnd agnd sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnfo fp fa agnd agnd sg13_hv_nmos w=10u l=2u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u ; up to 90 % of the clamp
 xpfd fp fp avin avin sg13_hv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
@@ -219,10 +222,10 @@ cwhold hold agnd 3f ; estimate
 cwsp sp agnd 5f ; estimate
 cwenb enb agnd 3f ; estimate
 cwt11 t11 agnd 2f ; estimate
-cwt10 t10 agnd 2f ; estimate
+cwfref fref agnd 2f ; estimate
 cwt9 t9 agnd 2f ; estimate
 cwt8 t8 agnd 2f ; estimate
-cwfref fref agnd 2f ; estimate
+cwt7 t7 agnd 2f ; estimate
 cwt6 t6 agnd 2f ; estimate
 cwt5 t5 agnd 2f ; estimate
 cwt4 t4 agnd 2f ; estimate
