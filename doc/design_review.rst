@@ -162,3 +162,63 @@ The first converter on transistors was reviewed the same way, with its runs at h
      - Serious
      - Each deck starts VE from the value that its load settles to at the corner, chosen by alterparam from the supply and temperature, and prints the drift of the cycle-averaged output across its window.
      - load_2ma, load_30ma and load_50ma (drift_mv), project rows of 3.6 mV. Met at every corner with windows from 10, 4 and 4 us: drift -1.6 to 0.1 mV at 2 mA, -0.9 to 0.9 mV at 30 mA, -0.6 to 0.5 mV at 50 mA.
+
+Review of the corner runs
+-------------------------
+
+The netlists and the sign-off run of the corners issue were read again for cases that lie outside the loads that the rows run at (R25 to R33). The status is that of the sign-off run named in the README results, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R25
+     - The peak threshold had no designed maximum. It was the floor plus three times the VE-to-current stage's excess over the clamp, so it stopped wherever VE ran out: about 154 mA at 2.2 V and ss_hot, where ccm_100ma sagged to 1.1586 V, and about 400 mA at 3.0 V and tt.
+     - Serious
+     - The spill is limited by a current built as the floor reference is (a gate-source voltage over rppd, seventeen units), so limit and floor track over the corners, and the VE-to-current K is doubled so that the limit is reached below VE's top at ss_hot.
+     - vco_peak (peak_limit_ma, row 200 to 300 mA) at every corner, ccm_100ma (ccm_vout, ccm_peak_spread, window_drift_100ma, gate_voltage_ccm) at tt and ss_hot in CI. STATUS_R25
+   * - R26
+     - While the foldback held the threshold at its floor, vout lagged the soft start and VE integrated to its rail, so the whole spill arrived in one step when the spill cut closed: 418 mA at tt against the 300 mA start-up row.
+     - Serious
+     - While the spill is cut, ve is held at a replica of the VE-to-current device at the clamp current, and the soft-start capacitor is tied to the divided output, so the amplifier leaves the hold balanced and the threshold rises with the soft start. The limit of R25 stands behind it.
+     - startup_en (startup_regulation, startup_peak_current) at every corner by make long, and vco_peak (peak_limit_ma) in CI. STATUS_R26
+   * - R27
+     - The VCO's minimum current ran whatever VE did, about 16 kHz with pulses of about 16.5 nC at tt, so the converter delivered at least 0.26 mA and vout rose at 0.1 mA.
+     - Serious
+     - The minimum current passes only while vout is below the foldback level, so a VE at its bottom stops the VCO.
+     - vco_peak (idle_edges, VE at 0 V and vout at 1.2 V for 120 us, row 0) at every corner. STATUS_R27
+   * - R28
+     - The loop-gain tones sat on 1 to 4 times a base frequency, so every second-order product of two tones fell on a tone.
+     - Minor
+     - The tones sit on odd multiples of a base (62.5 kHz at 50 mA, 20 kHz at 5 mA) in windows of whole base periods, so products fall on even multiples, and the loop measure refuses a tone set that a product lands on.
+     - loop_gain at every corner and loop_gain_5ma at tt, with the half-amplitude runs in Long runs. STATUS_R28
+   * - R29
+     - Only load_50ma was held to the gate-voltage row, while load_2ma and load_30ma printed the same figure.
+     - Minor
+     - Every converter load has the row, the measure names the pair and the time that set the figure, and gp to pgnd is among the pairs.
+     - gate_voltage, gate_voltage_2ma, gate_voltage_30ma and gate_voltage_ccm. STATUS_R29
+   * - R30
+     - The sign-off took 272 CPU minutes, which a 2-core machine can't finish within CI's 120 minutes, and the pins were lossless inductors.
+     - Serious
+     - Each pin is a gold bond wire with its DC resistance and skin-effect sections, the load step starts at 9.5 us and its record ends 24 us after the step, and the bench cost is recorded in the README.
+     - The CI run in the README and Attempts at the sign-off budget. STATUS_R30
+   * - R31
+     - The extracted core was simulated with pre_layout=0 and the schematic core with pre_layout=1, so the two views differed in device capacitance as well as in wiring, and the README did not say which view signs off.
+     - Minor
+     - The sign-off keeps pre_layout=0 on the extracted netlist, because the extraction carries the capacitance that pre_layout=1 estimates. load_30ma was run once each way at tt (README).
+     - With pre_layout=1 on the extracted netlist the efficiency is 72.34 % against 92.44 %, because the driver releases the low side while the high side is still on. Open as driver_overlap_margin (pending).
+   * - R32
+     - Several status cells named rows as open that the sign-off run showed met, the README kept a gate figure of an earlier circuit, and blanking and comparator delay were measured from different edges.
+     - Minor
+     - Status cells refreshed from the sign-off run, the old figure removed, and the driver's delay from hs_on to gp (2.9 to 4.7 ns over the corners, 41.6 to 50.5 ns of blanking left after gp falls) stated in the peak_delay row.
+     - This table and the README. Met.
+   * - R33
+     - make sim stopped on a fresh clone, because the extracted core and the Python packages came only from other targets.
+     - Minor
+     - make sim and make test build the layout and build/venv themselves, and the benches' post steps use that interpreter.
+     - .ci/run calls make test on a clean clone. Met.

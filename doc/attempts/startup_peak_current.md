@@ -1,0 +1,15 @@
+# Attempts at the start-up peak current (startup_peak_current)
+
+The row holds the largest inductor current from en rising, with the output at 0 V and a 30 mA load, to at most 300 mA (startup_en, 150 us, by `make long`). With the cells of commit 4f2835c the converter peaked at 418 mA at tt, because VE integrated to its rail while the spill was cut and the whole spill of a railed VE reached the threshold when the cut opened.
+
+Each attempt below ran an 80 us copy of startup_en (`signoff sim` with a scratch configuration that includes `signoff/appvane.toml`), on the schematic cells with the extracted power core and the bond-wire pins. The 80 us cover the release of the spill cut, where every peak fell.
+
+| Attempt | Change | Corner | Peak (mA) | At (us) | vout there (V) | Time points |
+|---|---|---|---|---|---|---|
+| 1 | VE held at a replica of the VE-to-current device at the clamp current while the spill is cut, spill limited (commit 26fc0a6 at tt, f3475e9 at ff_hot) | tt | 280.6 | 43.6 | 0.395 | 193 767 |
+| 1 | as above | ff_hot | 337.3 | 54.8 | 0.498 | 232 789 |
+| 2 | as 1, and the soft-start capacitor tied to the divided output during the hold (commit 293f7e7) | tt | 328.7 | 44.0 | 0.382 | 183 126 |
+| 2 | as above | ff_hot | 321.1 | 57.6 | 0.447 | 160 135 |
+| 3 | as 2, and the foldback reference raised from 7/12 to 10/12 of the VCO trip level, about 0.5 V (commit 97996f9) | every corner | full 150 us runs, see Long runs | | | |
+
+In attempt 1 the amplifier was still saturated when the hold opened, and its 4.5 uA through Rz took VE to its top within a microsecond, so the first pulses ran at the spill limit and above it. Attempt 2 removed that: VE stays between 1.1 and 1.4 V after the release at both corners, and the soft start continues from the divided output. The peak stayed, though, and it falls in the first cycles after the release, while VE is still near the handover. There the foldback ends at vout of about 0.35 to 0.45 V and the VCO returns to its 2 MHz clamp. A pulse can't be shorter than the blanking and the comparator delay (about 70 ns), and at 3.0 V that adds about 80 mA a cycle, while the off-time at 0.4 V of output takes away only about 75 mA. The current ratchets up until vout has risen. The off-time outruns the minimum on-time at the clamp only above about 0.44 V at tt and 3.0 V, and about 0.45 V at ff_hot and 3.3 V, so attempt 3 keeps the foldback until vout is near 0.5 V.
