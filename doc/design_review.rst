@@ -181,32 +181,32 @@ The netlists and the sign-off run of the corners issue were read again for cases
      - The peak threshold had no designed maximum. It was the floor plus three times the VE-to-current stage's excess over the clamp, so it stopped wherever VE ran out: about 154 mA at 2.2 V and ss_hot, where ccm_100ma sagged to 1.1586 V, and about 400 mA at 3.0 V and tt.
      - Serious
      - The spill is limited by a current built as the floor reference is (a gate-source voltage over rppd, seventeen units), so limit and floor track over the corners, and the VE-to-current K is doubled so that the limit is reached below VE's top at ss_hot.
-     - vco_peak (peak_limit_ma, row 200 to 300 mA) at every corner, ccm_100ma (ccm_vout, ccm_peak_spread, window_drift_100ma, gate_voltage_ccm) at tt and ss_hot in CI. STATUS_R25
+     - vco_peak (peak_limit_ma, row 200 to 300 mA) at every corner, ccm_100ma (ccm_vout, ccm_peak_spread, window_drift_100ma, gate_voltage_ccm) at tt and ss_hot in CI. Met in the runs of this round: peak_limit_ma 212 to 266 mA over the corners, and ccm_100ma at 2.2 V gives 1.2006 V at tt and 1.2002 V at ss_hot.
    * - R26
      - While the foldback held the threshold at its floor, vout lagged the soft start and VE integrated to its rail, so the whole spill arrived in one step when the spill cut closed: 418 mA at tt against the 300 mA start-up row.
      - Serious
      - While the spill is cut, ve is held at a replica of the VE-to-current device at the clamp current, and the soft-start capacitor is tied to the divided output, so the amplifier leaves the hold balanced and the threshold rises with the soft start. The limit of R25 stands behind it.
-     - startup_en (startup_regulation, startup_peak_current) at every corner by make long, and vco_peak (peak_limit_ma) in CI. STATUS_R26
+     - startup_en (startup_regulation, startup_peak_current) at every corner by make long, and vco_peak (peak_limit_ma) in CI. Open after three attempts (Attempts at the start-up peak current). The third runs by make long (Long runs).
    * - R27
      - The VCO's minimum current ran whatever VE did, about 16 kHz with pulses of about 16.5 nC at tt, so the converter delivered at least 0.26 mA and vout rose at 0.1 mA.
      - Serious
      - The minimum current passes only while vout is below the foldback level, so a VE at its bottom stops the VCO.
-     - vco_peak (idle_edges, VE at 0 V and vout at 1.2 V for 120 us, row 0) at every corner. STATUS_R27
+     - vco_peak (idle_edges, VE at 0 V and vout at 1.2 V for 120 us, row 0) at every corner. Met: no clock edge at any corner.
    * - R28
      - The loop-gain tones sat on 1 to 4 times a base frequency, so every second-order product of two tones fell on a tone.
      - Minor
      - The tones sit on odd multiples of a base (62.5 kHz at 50 mA, 20 kHz at 5 mA) in windows of whole base periods, so products fall on even multiples, and the loop measure refuses a tone set that a product lands on.
-     - loop_gain at every corner and loop_gain_5ma at tt, with the half-amplitude runs in Long runs. STATUS_R28
+     - loop_gain at every corner and loop_gain_5ma at tt, with the half-amplitude runs in Long runs. Met at 50 mA, 64.9 to 70.7 degrees over the corners. The 5 mA figure moves with the tone amplitude and is an estimate (pending).
    * - R29
      - Only load_50ma was held to the gate-voltage row, while load_2ma and load_30ma printed the same figure.
      - Minor
      - Every converter load has the row, the measure names the pair and the time that set the figure, and gp to pgnd is among the pairs.
-     - gate_voltage, gate_voltage_2ma, gate_voltage_30ma and gate_voltage_ccm. STATUS_R29
+     - gate_voltage, gate_voltage_2ma, gate_voltage_30ma and gate_voltage_ccm. Met at tt, ss_cold and ss_hot. 3.56 to 3.57 V at ff_hot at every load, open (pending).
    * - R30
      - The sign-off took 272 CPU minutes, which a 2-core machine can't finish within CI's 120 minutes, and the pins were lossless inductors.
      - Serious
      - Each pin is a gold bond wire with its DC resistance and skin-effect sections, the load step starts at 9.5 us and its record ends 24 us after the step, and the bench cost is recorded in the README.
-     - The CI run in the README and Attempts at the sign-off budget. STATUS_R30
+     - The CI run in the README and Attempts at the sign-off budget. Open (pending). The bond wires added 1 to 3 % of time points, because the pvin ring already died within 4 ns, and the whole sign-off stays near 265 CPU minutes.
    * - R31
      - The extracted core was simulated with pre_layout=0 and the schematic core with pre_layout=1, so the two views differed in device capacitance as well as in wiring, and the README did not say which view signs off.
      - Minor
