@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any circuit existed, and a second reading of the plan and the specification added three cases (S1 to S3). Each row gives the failing case, its severity, the fix that is now in the circuit, and the run that covers it. The status is that of the sign-off run named in the README results, on the schematic of every block with the power core extracted.
+The plan was reviewed by reading and hand calculation before any circuit existed, and a second reading of the plan and the specification added three cases (S1 to S3). Each row gives the failing case, its severity, the fix that is now in the circuit, and the run that covers it. The status is that of the sign-off run named in the README results (commit f78365e), on the schematic of every block with the power core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ The plan was reviewed by reading and hand calculation before any circuit existed
      - A linear VCO gives the same SFM modulator gain at every load, so the crossover at 2 mA sits near the 130 kHz switching frequency and pulses bunch.
      - Serious
      - The VE-to-current stage is one NMOS in saturation (square law), so the SFM gain rises with frequency.
-     - loop_gain_5ma (phase_margin_5ma_deg) at tt and load_2ma (period_spread_pct) at every corner, with project rows. Period spread 6.3 to 9.0 % (met); 5 mA phase margin 43.6 degrees (open, pending).
+     - loop_gain_5ma (phase_margin_5ma_deg) at tt and load_2ma (period_spread_pct) at every corner, with project rows. Period spread 0.6 to 4.6 % (met); 5 mA phase margin 74.9 degrees at tt (met, but it moves with the tone amplitude, so it stands as an estimate in pending).
    * - R2
      - The slope ramp from the VCO pulls the threshold below the floor near the clamp, and the gain below the clamp collapses.
      - Serious
      - The threshold is 10 x (floor + max(0, spill - slope)), built as a current rectifier, so it never falls below the floor.
-     - vco_peak (floor_ma, slope_a_per_us) at every corner. Floor 74.0 to 89.2 mA (met), slope 0.039 to 0.077 A/us.
+     - vco_peak (floor_ma, slope_a_per_us) at every corner. Floor 77.1 to 93.6 mA (met), slope 0.22 to 0.39 A/us.
    * - R3
      - The floor and the clamp onset come from references that do not track, which opens a dead band or doubles the gain at the handover.
      - Serious
      - One VE-to-current stage feeds the ramp, and the current above the clamp spills 1:1 into the threshold branch, so the handover happens at one VE.
-     - vco_peak (handover_ve, gain_ratio) at every corner. Gain ratio 1.00 to 1.61 (met).
+     - vco_peak (handover_ve, gain_ratio) at every corner. Gain ratio 1.05 to 1.43 (met).
    * - R4
      - An rppd and cap_cmim clamp spans 0.83 to 1.23 of nominal, more than the 15 % window.
      - Serious
      - The ramp capacitor is a PMOS gate in inversion, its current and trip level set by one bias current through rppd, so the clamp follows R x Cox.
-     - vco_peak (fclamp_mhz) at every corner, vco_clamp_match (30 samples) and load_50ma (fsw_mhz). Block clamp 1.76 to 2.08 MHz, 1.87 to 2.01 MHz over the samples, converter 1.75 to 2.08 MHz at 50 mA (all met).
+     - vco_peak (fclamp_mhz) at every corner, vco_clamp_match (30 samples) and load_50ma (fsw_mhz). Block clamp 1.76 to 1.98 MHz, 1.83 to 2.06 MHz over the samples, converter 1.77 to 1.97 MHz at 50 mA (all met).
    * - R5
      - One clock pulse both sets and clears a reset-dominant latch, and a gate race decides each cycle.
      - Serious
@@ -46,7 +46,7 @@ The plan was reviewed by reading and hand calculation before any circuit existed
      - At the floor the sense signal is about 32 mV, so comparator offset and metal resistance in the sense path decide the trip current.
      - Serious
      - Common-gate comparator inputs of 40/4 um (about 2.4 mV at 3 sigma from the kit coefficients). Kelvin taps and the layout resistance estimate wait for the layout.
-     - sense_match and peak_trip_match (30 samples each). Sense ratio -3.6 to 3.8 % and trip current 60.7 to 86.3 mA at 3 sigma (both met). The layout script reports 20 mOhm in pvin, 23 mOhm in sw and 3.5 Ohm in the sense path.
+     - sense_match and peak_trip_match (30 samples each). Sense ratio -3.6 to 3.8 % and trip current 66.9 to 85.2 mA at 3 sigma (both met). The layout script reports 20 mOhm in pvin, 23 mOhm in sw and 3.5 Ohm in the sense path.
    * - R8
      - One 150 us converter transient may take 9 minutes, and CI may miss 30 minutes.
      - Serious
@@ -56,37 +56,37 @@ The plan was reviewed by reading and hand calculation before any circuit existed
      - The gate-charge and body-diode lines of the loss budget were too low.
      - Minor
      - Switches of 12 mm (PMOS) and 6 mm (NMOS), about 106 pC of gate charge at 3 V, drivers sized for it, non-overlap of 3 to 8 ns.
-     - load_30ma (efficiency_pct, diode_ns). Efficiency 92.4 % at tt, 92.3 % at ss_cold, 91.3 % at ss_hot and 92.0 % at ff_hot (met).
+     - load_30ma (efficiency_pct, diode_ns). Efficiency 91.9 % at tt, 92.0 % at ss_cold, 90.5 % at ss_hot and 89.5 % at ff_hot with the bond-wire pins (met). Diode time 0 to 18.6 ns a cycle.
    * - R10
      - A 3.4 to 5.5 MOhm zero resistor loses up to 26 degrees to its own capacitance.
      - Minor
      - Amplifier GBW of 3.4 to 5.5 MHz, zero resistor of 3.6 MOhm with its capacitance counted in the amplifier's own phase margin (72 to 77 degrees).
-     - loop_gain at 50 mA. The amplifier's closed-loop pole at the new midband gain costs about 30 degrees: 12.2 to 29.7 degrees (open, pending).
+     - loop_gain at 50 mA at every corner. 64.8 to 69.7 degrees (met).
    * - R11
      - A fixed zero-current offset does not track Rn and leaves long body-diode conduction at tt.
      - Minor
      - The offset is the comparator's bias current through a replica of the low-side switch, gated by ls_on.
-     - load_30ma (diode_ns) and zcd_trip. Diode time 4.1 to 32.0 ns a cycle; the zero-current rows are open (pending).
+     - load_30ma (diode_ns) and zcd_trip. Diode time 0 to 18.6 ns a cycle, zero-current trip -7.0 to 5.2 mA and delay 16.0 to 18.9 ns at every corner (met).
    * - R12
      - Start-up from enable with VE at its rail ratchets the inductor current while vout is low.
      - Minor
      - Soft start of the effective reference (about 100 us) and frequency foldback while vout is below about 0.35 V.
-     - startup_en (startup_vout_us, peak_il_ma) by make long, not run this session (pending).
+     - startup_en (startup_regulation, startup_peak_current) by make long at every corner. With the cells of the sign-off run the output is still at 0.49 to 0.72 V at 150 us, so the start-up misses its regulation row (pending, R26).
    * - S1
      - No transistor run enabled the converter from 0 V with the cell steady, so an IP that never starts could pass.
      - Serious
      - The bias start-up is reset by en, so every rising en restarts it. The VCO has a vout port, a minimum frequency near 16 kHz and foldback.
-     - bias_startup (third case, en rising with the supply steady) at every corner, 0.58 to 0.77 us (met). startup_en by make long, not run this session.
+     - bias_startup (third case, en rising with the supply steady) at every corner, 0.59 to 0.78 us (met). startup_en by make long, open (R26, pending).
    * - S2
      - CCM is never run on transistors, and the planned 0.1 A/us slope has almost no margin at 100 mA, 2.2 V and ss_hot.
      - Serious
      - Slope compensation raised to about 0.19 A/us at tt (0.16 at ss_hot).
-     - ccm_100ma at 2.2 V (ccm_vout, ccm_peak_spread) at tt in CI. 1.2004 V (met) and a peak spread of 22.3 % (open, pending). The slope in the block bench is 0.039 to 0.077 A/us.
+     - ccm_100ma at 2.2 V (ccm_vout, ccm_peak_spread) at tt and ss_hot in CI: 1.1997 and 1.1993 V, peak spread 0.37 and 0.16 % (met). The slope in the block bench is 0.22 to 0.39 A/us.
    * - S3
      - Pulse bunching in SFM meets every locked row at 2 mA.
      - Serious
      - Binding project rows on period_spread_pct at 2 mA and on the 5 mA phase margin.
-     - load_2ma at every corner and loop_gain_5ma at tt. Period spread 6.3 to 9.0 % (met), 5 mA margin 43.6 degrees (open).
+     - load_2ma at every corner and loop_gain_5ma at tt. Period spread 0.6 to 4.6 % (met), 5 mA margin 74.9 degrees at tt (met, an estimate, pending).
 
 Review of the first converter
 -----------------------------
@@ -181,12 +181,12 @@ The netlists and the sign-off run of the corners issue were read again for cases
      - The peak threshold had no designed maximum. It was the floor plus three times the VE-to-current stage's excess over the clamp, so it stopped wherever VE ran out: about 154 mA at 2.2 V and ss_hot, where ccm_100ma sagged to 1.1586 V, and about 400 mA at 3.0 V and tt.
      - Serious
      - The spill is limited by a current built as the floor reference is (a gate-source voltage over rppd, seventeen units), so limit and floor track over the corners, and the VE-to-current K is doubled so that the limit is reached below VE's top at ss_hot.
-     - vco_peak (peak_limit_ma, row 200 to 300 mA) at every corner, ccm_100ma (ccm_vout, ccm_peak_spread, window_drift_100ma, gate_voltage_ccm) at tt and ss_hot in CI. Met in the runs of this round: peak_limit_ma 212 to 266 mA over the corners, and ccm_100ma at 2.2 V gives 1.2006 V at tt and 1.2002 V at ss_hot.
+     - vco_peak (peak_limit_ma, row 200 to 300 mA) at every corner, ccm_100ma (ccm_vout, ccm_peak_spread, window_drift_100ma, gate_voltage_ccm) at tt and ss_hot in CI. Met: peak_limit_ma 212.1 to 265.1 mA over the corners, and ccm_100ma at 2.2 V gives 1.1997 V at tt and 1.1993 V at ss_hot.
    * - R26
      - While the foldback held the threshold at its floor, vout lagged the soft start and VE integrated to its rail, so the whole spill arrived in one step when the spill cut closed: 418 mA at tt against the 300 mA start-up row.
      - Serious
      - While the spill is cut, ve is held at a replica of the VE-to-current device at the clamp current, and the soft-start capacitor is tied to the divided output, so the amplifier leaves the hold balanced and the threshold rises with the soft start. The limit of R25 stands behind it.
-     - startup_en (startup_regulation, startup_peak_current) at every corner by make long, and vco_peak (peak_limit_ma) in CI. Open after three attempts (Attempts at the start-up peak current). The third runs by make long (Long runs).
+     - startup_en (startup_regulation, startup_peak_current) at every corner by make long, and vco_peak (peak_limit_ma) in CI. Open after three attempts (Attempts at the start-up peak current, Long runs). With the cells of the sign-off run the peak is 121 to 289 mA, but the output is still at 0.49 to 0.87 V at 150 us, so startup_regulation misses at every corner (pending).
    * - R27
      - The VCO's minimum current ran whatever VE did, about 16 kHz with pulses of about 16.5 nC at tt, so the converter delivered at least 0.26 mA and vout rose at 0.1 mA.
      - Serious
@@ -196,7 +196,7 @@ The netlists and the sign-off run of the corners issue were read again for cases
      - The loop-gain tones sat on 1 to 4 times a base frequency, so every second-order product of two tones fell on a tone.
      - Minor
      - The tones sit on odd multiples of a base (62.5 kHz at 50 mA, 20 kHz at 5 mA) in windows of whole base periods, so products fall on even multiples, and the loop measure refuses a tone set that a product lands on.
-     - loop_gain at every corner and loop_gain_5ma at tt, with the half-amplitude runs in Long runs. Met at 50 mA, 64.9 to 70.7 degrees over the corners. The 5 mA figure moves with the tone amplitude and is an estimate (pending).
+     - loop_gain at every corner and loop_gain_5ma at tt, with the half-amplitude runs in Long runs. Met at 50 mA, 64.8 to 69.7 degrees over the corners. The 5 mA figure (74.9 degrees at tt) moves with the tone amplitude and is an estimate (pending).
    * - R29
      - Only load_50ma was held to the gate-voltage row, while load_2ma and load_30ma printed the same figure.
      - Minor
@@ -206,7 +206,7 @@ The netlists and the sign-off run of the corners issue were read again for cases
      - The sign-off took 272 CPU minutes, which a 2-core machine can't finish within CI's 120 minutes, and the pins were lossless inductors.
      - Serious
      - Each pin is a gold bond wire with its DC resistance and skin-effect sections, the load step starts at 9.5 us and its record ends 24 us after the step, and the bench cost is recorded in the README.
-     - The CI run in the README and Attempts at the sign-off budget. Open (pending). The bond wires added 1 to 3 % of time points, because the pvin ring already died within 4 ns, and the whole sign-off stays near 265 CPU minutes.
+     - The CI run in the README and Attempts at the sign-off budget. Open (pending). The bond wires added 1 to 3 % of time points, because the pvin ring already died within 4 ns. The CI run took 63 min 51 s and 307 CPU minutes with four other simulations sharing the cores, and 2.34 million time points against 2.12 million before.
    * - R31
      - The extracted core was simulated with pre_layout=0 and the schematic core with pre_layout=1, so the two views differed in device capacitance as well as in wiring, and the README did not say which view signs off.
      - Minor

@@ -34,43 +34,46 @@ The top level `cells/buck.spice` only wires the eight leaf cells (bias, error_am
 
 ## Results
 
-Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only). The figures come from the sign-off run of `signoff/appvane.toml` by the `.ci/run` of commit 4f2835c, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list) for the models configuration and SIGNOFF PASS for the power core. The board of that run had a lossless 1 nH in each of pvin, pgnd and sw. Each pin is now a bond wire with its resistance and skin-effect loss, which lowers the efficiency at 30 mA by about 0.5 points (Attempts at the sign-off budget). Rows not met are in `signoff/pending` with their figures and reasons.
+Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only, pre_layout=0). The figures come from the sign-off run of `signoff/appvane.toml` by the `.ci/run` of commit f78365e, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list) for the models configuration and SIGNOFF PASS for the power core. Each package pin (pvin, pgnd, sw) is a 1 nH gold bond wire with its DC resistance and skin effect (`benches/board.inc`). Rows not met are in `signoff/pending` with their figures and reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| regulates_typical, vout at 30 mA (V) | 1.164 to 1.236 | 1.2019 |  |  |  | met |
-| regulates, vout at 30 mA (V) | 1.164 to 1.236 | 1.2019 | 1.2003 | 1.2000 | 1.2024 | met |
-| efficiency_30ma (%) | 82 min | 92.44 | 92.48 | 91.14 | 89.80 | met |
-| efficiency_30ma_typical, stretch (%) | 90 min | 92.44 |  |  |  | met |
-| vout_2ma (V) | 1.164 to 1.236 | 1.2022 | 1.2010 | 1.2015 | 1.2031 | met |
-| ripple_2ma (mV) | 25 max | 4.40 | 4.36 | 4.42 | 4.74 | met |
-| fsw_2ma (kHz) | 500 max | 121.0 | 112.2 | 119.8 | 144.9 | met |
-| iq_controller at 2 mA (uA) | 130 max | 70.6 |  |  |  | met (row at tt) |
-| period_spread_2ma (%) | 20 max | 5.9 | 1.7 | 8.8 | 11.1 | met |
-| peak_2ma (mA) | 70 to 109 | 102.1 | 91.9 | 91.4 | 93.9 | met |
-| vout_50ma (V) | 1.164 to 1.236 | 1.2009 | 1.2001 | 1.1996 | 1.2024 | met |
-| ripple_50ma (mV) | 10 max | 2.95 | 2.39 | 3.08 | 3.00 | met |
-| fsw_50ma (MHz) | 1.7 to 2.3 | 1.940 | 1.804 | 1.784 | 2.083 | met |
-| window drift at 2, 30 and 50 mA (mV) | -3.6 to 3.6 | -0.8, -0.3, 0.2 | -0.6, 0.2, 0.0 | 0.1, 0.9, 0.5 | -1.6, -0.9, -0.6 | met |
-| gate_voltage at 50 mA (V) | 3.3 max | 3.25 | 3.03 | 3.07 | 3.59 | not met at ff_hot |
-| step_undershoot, 5 to 50 mA (mV) | 40 max | 20.9 | 20.4 | 27.2 | 21.7 | met |
-| step_recovery (us) | 30 max | 12.4 | 13.4 | 19.4 | 10.1 | met |
-| loop_phase_margin at 50 mA (deg) | 45 min | 56.4 | 68.1 | 56.2 | 76.9 | met |
-| loop_phase_margin_5ma (deg) | 45 min | 63.8 |  |  |  | met (row at tt) |
-| ccm_vout at 100 mA and 2.2 V (V) | 1.164 to 1.236 | 1.2002 |  |  |  | met (row at tt) |
-| ccm_peak_spread at 100 mA and 2.2 V (%) | 5 max | 0.74 |  |  |  | met (row at tt) |
-| bias_startup, fast ramp / slow ramp / en (us) | 20 max | 0.45 / 0.02 / 0.70 | 0.58 / 0.02 / 0.78 | 0.55 / 0.02 / 0.76 | 0.28 / 0.02 / 0.59 | met |
+| regulates_typical, vout at 30 mA (V) | 1.164 to 1.236 | 1.2015 |  |  |  | met |
+| regulates, vout at 30 mA (V) | 1.164 to 1.236 | 1.2015 | 1.2006 | 1.2006 | 1.2025 | met |
+| efficiency_30ma (%) | 82 min | 91.86 | 92.03 | 90.54 | 89.46 | met |
+| efficiency_30ma_typical, stretch (%) | 90 min | 91.86 |  |  |  | met |
+| vout_2ma (V) | 1.164 to 1.236 | 1.2020 | 1.2008 | 1.2013 | 1.2026 | met |
+| ripple_2ma (mV) | 25 max | 3.85 | 3.79 | 3.72 | 3.51 | met |
+| fsw_2ma (kHz) | 500 max | 123.3 | 118.4 | 117.7 | 153.9 | met |
+| iq_controller at 2 mA (uA) | 130 max | 78.1 |  |  |  | met (row at tt) |
+| period_spread_2ma (%) | 20 max | 1.9 | 0.6 | 0.7 | 4.6 | met |
+| peak_2ma (mA) | 70 to 109 | 102.1 | 91.8 | 91.1 | 94.0 | met |
+| vout_50ma (V) | 1.164 to 1.236 | 1.2013 | 1.2002 | 1.2003 | 1.2024 | met |
+| ripple_50ma (mV) | 10 max | 2.60 | 2.32 | 2.34 | 3.13 | met |
+| fsw_50ma (MHz) | 1.7 to 2.3 | 1.925 | 1.791 | 1.769 | 1.971 | met |
+| window drift at 2, 30 and 50 mA (mV) | -3.6 to 3.6 | -0.4, -0.1, -0.1 | 0.1, -0.1, -0.1 | -0.1, 0.2, 0.0 | -0.5, -0.7, -0.5 | met |
+| gate voltage at 2, 30 and 50 mA (V) | 3.3 max | 3.22, 3.21, 3.23 | 3.02, 3.02, 3.02 | 3.04, 3.04, 3.08 | 3.56, 3.56, 3.57 | not met at ff_hot |
+| step_undershoot, 5 to 50 mA (mV) | 40 max | 17.8 | 17.4 | 22.0 | 17.4 | met |
+| step_recovery (us) | 30 max, measured to 20 | 9.2 | 9.7 | 14.6 | 7.0 | met |
+| loop_phase_margin at 50 mA (deg) | 45 min | 67.2 | 64.9 | 64.8 | 69.7 | met |
+| loop_phase_margin_5ma (deg) | 45 min | 74.9 |  |  |  | met (row at tt), an estimate (pending) |
+| ccm_vout at 100 mA and 2.2 V (V) | 1.164 to 1.236 | 1.1997 |  | 1.1993 |  | met (rows at tt and ss_hot) |
+| ccm_peak_spread at 100 mA and 2.2 V (%) | 5 max | 0.37 |  | 0.16 |  | met |
+| window drift and gate voltage at 100 mA and 2.2 V (mV, V) | 3.6, 3.3 max | 0.0, 3.05 |  | -0.1, 3.07 |  | met |
+| bias_startup, fast ramp / slow ramp / en (us) | 20 max | 0.70 | 0.78 | 0.76 | 0.59 | met (worst of the three cases) |
 | bias_current (uA) | 1.4 to 3.0 | 2.07 | 1.56 | 2.00 | 2.77 | met |
 | bias_ready_early | 0 | 0 | 0 | 0 | 0 | met |
-| shutdown_current at 85 C, stretch (uA) | 1 max | 0.18 | 0.036 | 0.036 | 0.47 | met |
+| shutdown_current at 85 C, stretch (uA) | 1 max | 0.18 | 0.036 | 0.036 | 0.48 | met |
 | sense_ratio_spread, 30 samples (%) | -5 to 5 | -3.6 to 3.8 (3 sigma) | | | | met |
 | ea_offset_spread, 30 samples (mV) | -10 to 10 | -4.7 to 5.5 (3 sigma) | | | | met |
 | peak_trip_spread, 30 samples (mA) | 60 to 105 | 66.9 to 85.2 (3 sigma) | | | | met |
-| vco_clamp_spread, 30 samples (MHz) | 1.7 to 2.3 | 1.874 to 2.010 | | | | met |
+| vco_clamp_spread, 30 samples (MHz) | 1.7 to 2.3 | 1.825 to 2.061 | | | | met |
 | zcd_trip_spread, 30 samples (mA) | -10 to 15 | -9.3 to 11.3 (3 sigma) | | | | met |
-| vco_clamp, block (MHz) | 1.7 to 2.3 | 1.942 | 1.804 | 1.763 | 2.082 | met |
+| vco_clamp, block (MHz) | 1.7 to 2.3 | 1.943 | 1.877 | 1.764 | 1.979 | met |
 | peak_floor, block (mA) | 70 to 95 | 85.4 | 78.1 | 77.1 | 93.6 | met |
-| handover_gain_ratio, block | 0.5 to 2 | 1.22 | 0.97 | 1.18 | 1.86 | met |
+| peak_limit, block (mA) | 200 to 300 | 243.1 | 218.4 | 212.1 | 265.1 | met |
+| idle_edges, block | 0 | 0 | 0 | 0 | 0 | met |
+| handover_gain_ratio, block | 0.5 to 2 | 1.28 | 1.05 | 1.21 | 1.43 | met |
 | peak_delay, block (ns) | 30 max | 21.0 | 21.0 | 23.1 | 19.3 | met |
 | peak_false_trip, block | 0 | 0 | 0 | 0 | 0 | met |
 | peak_dcm_overshoot, block (mA) | 20 max | 18.2 | 12.8 | 13.6 | 7.1 | met |
@@ -80,9 +83,9 @@ Every block is simulated from its schematic except power_core, which is simulate
 | pwm_blanking (ns) | 40 to 60 | 49.2 | 53.9 | 52.3 | 44.8 | met |
 | model_efficiency_1ma, model_agreement | | | | | | the model is not built |
 
-The SFM-to-PWM handover shows in the switching frequency: 112 to 145 kHz at 2 mA and 1.78 to 2.08 MHz at 50 mA, where the VCO is clamped. With the repaired peak comparator a pulse at the floor carries about 12 nC, so 30 mA already runs near the clamp (1.76 to 2.08 MHz). The planted faults set_dominant_latch, floor_mirror_slip and zcd_replica_width are caught.
+The SFM-to-PWM handover shows in the switching frequency: 118 to 154 kHz at 2 mA and 1.77 to 1.97 MHz at 50 mA, where the VCO is clamped. A pulse at the floor carries about 12 nC, so 30 mA already runs near the clamp (1.75 to 1.97 MHz). Above the clamp the threshold rises with VE until the spill limit, which tops the threshold at 212 to 265 mA over the corners, so 100 mA from 2.2 V is carried at ss_hot. With VE at its bottom and the output above the foldback level the VCO stops (idle_edges), so a load below one floor pulse per VCO period no longer pumps the output up. The planted faults set_dominant_latch, floor_mirror_slip and zcd_replica_width are caught in this configuration, and sense_gate_contact by LVS in the power core's.
 
-The phase margin at 50 mA reads 56.2 to 76.9 degrees with the tones on the 62.5 kHz grid, against 59.2 to 65.7 degrees with the 50 kHz grid of the run before. Both the tone grid and the comparators changed between the two runs, and the margin is interpolated between tones an octave apart, so we take the figures as good to several degrees. Every corner keeps at least 11 degrees over the 45-degree row.
+The phase margin at 50 mA reads 64.8 to 69.7 degrees with the crossover at 112 to 131 kHz, with tones on odd multiples of 62.5 kHz (62.5, 187.5, 312.5 and 437.5 kHz), so second-order products of the tones fall between them. The margin is interpolated between tones three times apart, which the measure's tests put within about 1.4 degrees on known loops. At 5 mA and tt the margin is 74.9 degrees at 26.9 kHz, but the half-amplitude runs in Long runs show that figure moving with the tone amplitude, so it stands as an estimate in `signoff/pending`.
 
 The power core in its own configuration (`signoff/power_core.toml`) passes: no DRC error, an LVS match, the sense ratio on the extracted core at every corner, and the broken sense-finger gate contact caught by LVS. The core measures 132.8 by 174.0 um. Its extraction adds 4.4 pF on sw (2.7 pF of it to pvin), 1.4 pF on gp, 0.67 pF on gn and 49 fF on sns.
 
@@ -101,27 +104,27 @@ With the doubled capacitance the high side's gate stays longer on its Miller pla
 
 ![load_30ma at tt](doc/load_30ma_tt.png)
 
-The plot shows the last 4 us of load_30ma at tt, from `make sim` on commit 997f537 (schematic, power core extracted, the same circuit as the sign-off run). The converter runs near the 2 MHz clamp (1.87 MHz) with pulses near 100 mA, and between pulses the damping switch holds sw at vout.
+The plot shows the last 4 us of load_30ma at tt, from `make sim` on a fresh clone of commit f78365e with nothing built before it (10 min 14 s, schematic with the power core extracted, the circuit of the sign-off run). The converter runs near the 2 MHz clamp (1.87 MHz) with pulses near 102 mA, and between pulses the damping switch holds sw at vout.
 
-The whole of CI (`.ci/run` on a clean clone of commit 4f2835c, with an empty HOME) took 40 min 0 s and 271 CPU minutes, over the aim of 30 minutes and 200 CPU minutes (listed in `signoff/pending`). Fifteen runs of the long benches (`benches/long.toml`) and of the crossings shared the 8 cores at the lowest priority during that run, so the figures are not from an idle machine. The shorter windows of the loop and load decks cut the time points of the whole run by 7 % (2.12 million against 2.28 million), while the run seconds a point rose from 5.7 to 7.5 ms against the idle run of commit 5f6a042 (33 min 51 s, 226 CPU minutes). At the idle rate the same points would cost about 200 CPU minutes before the work outside the simulator. The looser solver tolerances that would cut the points further stop the converter at regenerative edges (Attempts at the sign-off budget).
+The whole of CI (`.ci/run` on a clean clone of commit f78365e, with an empty HOME) exited 0 after 63 min 51 s and 307 CPU minutes (user and system time of the whole run). Four start-up runs of `make long` shared the 8 cores during it, so twelve simulations ran at once for most of it, and neither figure is that of an idle machine. The aim is 30 minutes and 200 CPU minutes, and a 2-core machine can't finish more than about 220 CPU minutes within CI's 120 minutes, so the miss stands in `signoff/pending` (ci_budget). The run wrote 2.34 million time points, against 2.12 million in the run of commit 4f2835c: ccm_100ma at ss_hot, the idle-edge run of vco_peak (twice, with its fault) and the longer 5 mA window added more than the shorter load step took away (Attempts at the sign-off budget).
 
 | Bench | Converter time | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| load_2ma | 60 us | 44 448, 279 s | 43 281, 269 s | 41 897, 243 s | 47 243, 330 s |
-| load_30ma | 14 us | 53 451, 515 s | 51 656, 502 s | 47 690, 460 s | 56 024, 554 s |
-| load_50ma | 12 us | 46 647, 461 s | 42 435, 417 s | 39 396, 377 s | 47 792, 486 s |
-| load_step | 41 us | 127 989, 1396 s | 114 293, 1229 s | 107 422, 1177 s | 132 385, 1469 s |
-| loop_gain | 18 us | 69 935, 804 s | 64 157, 739 s | 60 438, 711 s | 72 609, 878 s |
-| loop_gain_5ma | 45 us | 47 186, 401 s |  |  |  |
-| ccm_100ma, 2.2 V | 12 us | 39 666, 432 s |  |  |  |
-| shutdown | 4 us | 408, 6 s | 408, 7 s | 408, 5 s | 408, 8 s |
-| vco_peak | 3 runs | 18 200, 105 s | 17 081, 103 s | 16 145, 77 s | 18 650, 99 s |
-| peak_delay | 2 runs | 6 497, 18 s | 6 358, 16 s | 6 141, 15 s | 6 424, 16 s |
-| zcd_trip | 7.6 us | 9 308, 24 s | 9 733, 25 s | 9 289, 25 s | 8 978, 25 s |
-| bias_startup | 3 runs | 10 373, 22 s | 10 353, 18 s | 10 323, 17 s | 10 354, 17 s |
-| pwm_logic | 2 us | 21 383, 16 s | 21 127, 17 s | 20 910, 16 s | 21 375, 17 s |
+| load_2ma | 60 us | 44 944, 555 s | 43 498, 539 s | 41 883, 511 s | 48 666, 671 s |
+| load_30ma | 14 us | 54 083, 946 s | 51 611, 972 s | 47 112, 877 s | 55 126, 1014 s |
+| load_50ma | 12 us | 47 216, 824 s | 41 375, 763 s | 38 841, 645 s | 47 104, 818 s |
+| load_step | 33.5 us | 102 641, 1719 s | 91 611, 1607 s | 85 185, 1443 s | 104 517, 1810 s |
+| loop_gain | 18 us | 69 933, 1114 s | 63 016, 1120 s | 58 276, 1025 s | 69 961, 1316 s |
+| loop_gain_5ma | 55 us | 59 653, 898 s |  |  |  |
+| ccm_100ma, 2.2 V | 12 us | 39 932, 801 s |  | 36 016, 710 s |  |
+| shutdown | 4 us | 414, 10 s | 409, 9 s | 409, 9 s | 419, 30 s |
+| vco_peak | 4 runs | 28 463, 311 s | 25 573, 279 s | 23 302, 258 s | 27 297, 246 s |
+| peak_delay | 2 runs | 6 497, 40 s | 6 358, 30 s | 6 141, 31 s | 6 424, 39 s |
+| zcd_trip | 7.6 us | 9 308, 57 s | 9 733, 40 s | 9 289, 36 s | 8 978, 36 s |
+| bias_startup | 3 runs | 10 373, 32 s | 10 353, 25 s | 10 323, 26 s | 10 354, 31 s |
+| pwm_logic | 2 us | 21 383, 23 s | 21 127, 22 s | 20 910, 27 s | 21 375, 22 s |
 
-The seconds are those of each run in the sign-off run above, from the start of its deck to the end of its log. load_step now runs 39.5 us with the step at 9.5 us, and `doc/attempts/ci_budget.md` gives the cost at tt of every converter bench with the bond wire pins. The 30-sample mismatch benches at tt took 9 s (sense_match), 54 s (ea_offset), 133 s (peak_trip_match), 296 s (zcd_trip_match) and 577 s (vco_clamp_match) in all.
+Each cell gives the time points ("No. of Data Rows" of the run log) and the run seconds, from the start of the deck to the end of its log. The run logs carry no CPU time of their own, and with twelve simulations on eight cores the run seconds are about 1.5 to 2 times the CPU seconds of an idle run (load_30ma at tt took 542 CPU seconds alone with six other runs, `doc/attempts/ci_budget.md`). The 30-sample mismatch benches at tt wrote 72 000 (ea_offset), 60 030 (sense_match), 50 872 (peak_trip_match), 190 440 (zcd_trip_match) and 99 108 (vco_clamp_match) time points, and the three faults 227 274.
 
 ## Using it
 
@@ -129,13 +132,13 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs load_30ma at the typical corner and writes `doc/load_30ma_tt.png` (vout, inductor current and sw) |
+| `make sim` | Builds `build/venv` and the extracted core if they are missing, runs load_30ma at the typical corner and writes `doc/load_30ma_tt.png` (vout, inductor current and sw) |
 | `make layout` | Draws the power-stage core from the kit's PCells into `build/layout/power_core.gds` and extracts it (Magic, capacitance only) into `build/layout/power_core.spice` |
-| `make test` | Runs the measurement tests (pytest), `make layout`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make long` | Runs what CI holds at tt only, or not at all, at every corner: loop_gain_5ma, ccm_100ma and startup_en (`benches/long.toml`), as recorded in `doc/long_runs.md` |
+| `make test` | Builds `build/venv` (numpy, scipy, matplotlib, pytest) and the layout, runs the measurement tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make long` | Runs at every corner what CI holds at fewer corners, or not at all: loop_gain_5ma, ccm_100ma and startup_en (`benches/long.toml`), as recorded in `doc/long_runs.md` |
 | `make crossings` | Runs one bench a block at the five crossings of the specification ranges (`benches/crossings.toml`), as recorded in `doc/crossings.md` |
 
-`.ci/run` installs make, rsync and a Python virtual environment with numpy, scipy, matplotlib and pytest, checks that ngspice, signoff, KLayout and Magic are on the path, and calls `make test`.
+`.ci/run` installs make, rsync and python3-venv from Debian, checks that ngspice, signoff, KLayout and Magic are on the path, and calls `make test`. The benches' post steps run on `build/venv/bin/python3`, so nothing is taken from the system Python.
 
 ## Layout of the repository
 

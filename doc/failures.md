@@ -26,6 +26,9 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 - **Timestep too small at bat in vco_peak.** A 50 ns step of VE from 0 V to 2.88 V in the 50 ns-step idle run stopped at tt, and a 1 us ramp still stopped at ff_hot, both near 131 us. The top of VE is now measured at the end of the third run, which uses a 5 ns maximum step, and the idle run holds VE at 0 V.
 - **Start-up step at the release of the spill cut.** With VE at its rail during the cut, the whole spill of a railed VE reached the threshold in one step when the cut opened (418 mA at tt). VE is now held at a replica of the VE-to-current device while the spill is cut, and the spill is limited. The amplifier is still saturated when the hold opens, and its 4.5 uA through Rz takes VE to its top at once, so the first pulses run at the spill limit and above it (280.6 mA at 43.6 us at tt, 37 mA over the 243 mA limit, and 337.3 mA at 54.8 us at ff_hot, 72 mA over its 265 mA limit, in an 80 us scratch copy of startup_en). At ff_hot VE stays at its rail for about 16 us after the release. The threshold does not yet follow the soft start, and the excess over the limit has not been traced.
 
+- **Start-up peak of 321 to 329 mA with the soft start tied.** With VE held at the handover and the soft start tied to the divided output during the hold, VE stayed near 1.1 to 1.4 V after the release, but the inductor still peaked at 328.7 mA at tt and 321.1 mA at ff_hot (80 us runs), in the first cycles after the release. The foldback ended at vout of 0.35 to 0.45 V, where a pulse of the minimum on-time (blanking and comparator delay, about 70 ns) at the 2 MHz clamp adds more current than the off-time removes, so the current ratcheted. The foldback reference is now at 10/12 of the trip level, about 0.5 V.
+- **Start-up too slow with the foldback at 0.5 V.** With the foldback reference at about 0.5 V, the peak fell to 121 to 289 mA, but the output climbed only 3 to 4 mV a microsecond during the hold and was still at 0.49 to 0.87 V at 150 us (startup_en at every corner). The foldback pair's wide linear range lowers the frequency at every low output, not only near the reference. Open, with the three attempts recorded.
+
 ## peak_comp
 
 - **Threshold stuck at the floor for 0.1 V of VE after the clamp.** The rectifier node collapsed and its 0.8 pF mirror gate recovered slowly. The diode and the x10 mirror are now 1 um long.
@@ -62,6 +65,9 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 - **Switching edges counted twice.** With the slower gate edges of the driver, gp can cross half the supply twice within 0.1 ns on its Miller plateau, and the measure counted a short extra cycle that held only the valley current. At 100 mA one such edge turned a peak spread of about 6 % into 22.3 %. The edge finder now needs the gate to leave a band of a quarter of the supply on both sides before it counts another edge.
 - **Output sags at 100 mA, 2.2 V and ss_hot.** make long gave 1.1586 V with VE at the 2.08 V top of the amplifier's range and the peak threshold near 154 mA, so the inductor averages only 74 mA. The current limit at the top of VE must rise by about 15 % at that corner. Open.
 - **Operating point failed with resistive pins.** With each pin a bond wire (57 mOhm and two skin-effect sections), the operating point of load_step at tt failed: gmin and source stepping failed, and the transient operating point stopped with NaN at bat. A one-section variant failed the same way in load_2ma at tt, while the other decks converged. The board now holds the die's pvin and pgnd at the cell voltage and ground with `.ic` while the operating point is solved, as the lossless pins did, and the transient starts from that state.
+
+- **Too few SFM edges before the load step.** With the doubled VE-to-current K, the 5 mA period at ss_cold and ss_hot grew to 3.0 to 3.5 us, and only two turn-on edges fell between 1 us and the step at 9.5 us, so the measure stopped. The pre-step level now starts at 0.5 us, which holds three edges at every corner.
+- **Driver overlap with doubled device capacitance.** With pre_layout=1 on the extracted core, the low side was released while gp sat near 1.9 V on its Miller plateau, both switches conducted for about 5 ns, and the zero-current comparator tripped with 113 mA flowing (efficiency 72.3 % at tt). The sign-off view does not show it. Open.
 
 ## pwm_logic
 

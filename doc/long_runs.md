@@ -1,45 +1,49 @@
 # Long runs
 
-CI holds loop_gain_5ma and ccm_100ma at tt only and startup_en not at all, because of their cost. `make long` runs them at every corner from `benches/long.toml`, which includes the sign-off configuration and so judges the same rows. We ran each bench at each corner that CI does not hold once, one thread a run, on the cells of commit 4f2835c:
+CI holds loop_gain_5ma at tt only, ccm_100ma at tt and ss_hot, and startup_en not at all, because of their cost. `make long` runs them at every corner from `benches/long.toml`, which includes the sign-off configuration and so judges the same rows. We ran each bench once at each corner that CI does not hold, one thread a run, on the cells of commit 97996f9, which are those of the sign-off run of commit f78365e:
 
-    signoff sim benches/long.toml BENCH --corner CORNER -j 1 --out build/long_BENCH_CORNER
+    signoff sim benches/long.toml BENCH --corner CORNER --out build/long_BENCH_CORNER
 
-Every figure comes from the schematic of the blocks with power_core as its extracted layout (capacitance only). The runs shared the machine with the `.ci/run` of the same commit at the lowest priority, so their seconds are not those of an idle machine.
+Every figure comes from the schematic of the blocks with power_core as its extracted layout (capacitance only) and the bond-wire pins. The CI figures are those of the sign-off run. The long runs shared the 8 cores with the sign-off run or with each other, so their seconds are run seconds (from the start of the deck to the end of its log), not those of an idle machine.
 
 ## Loop gain at 5 mA
 
-| Corner | Phase margin (deg) | Row (45 min) | Time points | CPU (s) |
-|---|---|---|---|---|
-| tt (CI) | 63.8 | met | 47 186 | 401 (run seconds) |
-| ss_cold | 52.0 | met | 46 478 | 453 |
-| ss_hot | 62.0 | met | 44 185 | 420 |
-| ff_hot | 62.1 | met | 54 871 | 572 |
+Tones at 20, 60, 100 and 140 kHz in a 50 us window after 5 us.
+
+| Corner | Phase margin (deg) | Crossover (kHz) | Row (45 min) | Time points | Run seconds |
+|---|---|---|---|---|---|
+| tt (CI) | 74.9 | 26.9 | met | 59 653 | 898 |
+| ss_cold | 65.5 | 36.0 | met | 59 126 | 477 |
+| ss_hot | 66.9 | 25.8 | met | 55 515 | 433 |
+| ff_hot | 59.3 | 35.9 | met | 67 106 | 589 |
+
+The 5 mA figure moves with the tone amplitude (Loop gain with tones on odd multiples, below), so these margins are estimates.
 
 ## 100 mA at 2.2 V
 
-| Corner | vout (V) | Row 1.164 to 1.236 | Peak spread (%) | Row 5 max | Peak (mA) | fsw (MHz) | Drift (mV) | Time points | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt (CI) | 1.2002 | met | 0.74 | met | | | | 39 666 | 432 (run seconds) |
-| ss_cold | 1.2007 | met | 0.14 | met | 165.0 | 1.805 | -0.8 | 39 238 | 469 |
-| ss_hot | 1.1586 | not met | 0.82 | met | 154.3 | 1.694 | -17.3 | 35 142 | 424 |
-| ff_hot | 1.1922 | met | 0.52 | met | 162.8 | 1.967 | 0.7 | 40 127 | 494 |
+| Corner | vout (V) | Row 1.164 to 1.236 | Peak spread (%) | Row 5 max | Peak (mA) | fsw (MHz) | Drift (mV) | Gate (V) | Time points | Run seconds |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt (CI) | 1.1997 | met | 0.37 | met | | | 0.0 | 3.05 | 39 932 | 801 |
+| ss_cold | 1.2004 | met | 0.34 | met | 166.5 | 1.799 | -0.2 | 3.15 | 38 667 | 385 |
+| ss_hot (CI) | 1.1993 | met | 0.16 | met | | | -0.1 | 3.07 | 36 016 | 710 |
+| ff_hot | 1.2034 | met | 0.62 | met | 157.6 | 2.014 | -2.1 | 3.04 | 40 192 | 416 |
 
-At ss_hot the converter cannot carry 100 mA from 2.2 V. VE sits at 2.08 V, the top of the error amplifier's range at that corner, and the peak threshold stops near 154 mA. With 335 ns on-times and about 155 mA of ripple the inductor averages only 74 mA, so vout falls through the window (drift -17 mV). The current limit at the top of VE is set by the spill gain of the threshold and by the amplifier's swing, and this corner needs a peak near 177 mA, about 15 % more. This miss is listed in `signoff/pending`.
+With the spill limit (212 to 265 mA at the top of VE) the converter now carries 100 mA from 2.2 V at every corner, where the cells of commit 4f2835c sagged to 1.1586 V at ss_hot with the threshold stopped near 154 mA.
 
 ## Start-up from enable
 
-startup_en runs 150 us of converter from en rising at 2 us, with a 30 mA load, which takes more than an hour of one core a corner. With the cells of commit 4f2835c:
+startup_en runs 150 us of converter from en rising at 2 us, with a 30 mA load and the output at 0 V. We ran it at every corner by `signoff sim benches/long.toml startup_en --corner CORNER`, on the cells of commit 97996f9 (the cells of the sign-off run of f78365e), one thread a run, while the sign-off run shared the 8 cores. The figures come from the schematic of the blocks with power_core as its extracted layout (capacitance only) and the bond-wire pins.
 
-| Corner | startup_regulation (us, 140 max) | startup_peak_current (mA, 300 max) | Largest current | Time points | CPU (s) |
-|---|---|---|---|---|---|
-| ss_cold | 133.5, met | 242.2, met | at 66.4 us, vout 0.28 V | 352 190 | 4555 |
-| ss_hot | 135.3, met | 191.8, met | at 90.5 us, vout 0.35 V | 259 783 | 3242 |
-| tt | 95.0, met | 418.0, not met | at 59.4 us, vout 0.38 V | 419 584 | 5400 |
-| ff_hot | not finished | not finished | | | |
+In every run the output was still below 1.164 V at 150 us, so the start-up measure stopped on an unregulated output and signoff printed neither row (not measured, so not met). The peak and the output at 150 us below were read from each run's wave.txt with numpy.
 
-The ff_hot run had used about 90 CPU minutes and was still running when this note was written, so it has no figure here. At tt the inductor peaks at 418.0 mA at 59.4 us, with vout at 0.38 V, which misses the 300 mA row as the cells before this round did (418.6 mA). At that output the off-time slope is small, so the cause is most likely current that ratchets up over cycles while the frequency foldback is still weak, but we have not traced it.
+| Corner | startup_regulation (us, 140 max) | vout at 150 us (V) | Largest inductor current (mA, 300 max) | At (us), vout there (V) | Time points | Run seconds |
+|---|---|---|---|---|---|---|
+| tt | not met, over 150 | 0.719 | 289.1 | 132.6, 0.513 | 231 830 | 3843 |
+| ss_hot | not met, over 150 | 0.624 | 197.2 | 134.5, 0.512 | 217 142 | 3686 |
+| ff_hot | not met, over 150 | 0.494 | 121.1 | 14.8, 0.002 | 189 678 | 3159 |
+| ss_cold | not met, over 150 | 0.871 | 218.3 | 97.6, 0.400 | 269 540 | 4306 |
 
-At ss_hot the converter does not switch until about 50 us, while the soft start brings VE up to the VCO's threshold, and the regulation time of 135.3 us keeps only 4.7 us of margin. A shorter wait before the first pulse would give the soft start more room.
+With the foldback reference at about 0.5 V, the start-up hold lasts until vout nears 0.5 V, and the output climbs only 3 to 4 mV a microsecond while it does (0.37 V at 100 us at tt). The foldback pair has a wide linear range, so the frequency at a given low output is now well below what it was with the reference at 0.35 V, where vout reached 0.31 V by 40 us at tt. The peak at tt still falls at the release, at 0.51 V of output, where the clamp frequency with the minimum on-time still adds current each cycle. The three attempts at this row are in Attempts at the start-up peak current. The cells before this round (commit 4f2835c) met startup_regulation at tt, ss_cold and ss_hot (95.0, 133.5 and 135.3 us) and missed the peak at tt (418.0 mA).
 
 ## Loop gain with tones on odd multiples
 

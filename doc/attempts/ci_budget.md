@@ -94,3 +94,17 @@ The load_30ma run is that of the pin table, before the operating-point hold, whi
 We estimate the whole sign-off from the README table. Each converter bench's run seconds at every corner are scaled by its ratio of time points at tt, the other benches and the mismatch benches are kept, and the 5.8 minutes of the 271-minute run that the table does not hold (faults, power core, tests and layout) are added. That gives about 271 CPU minutes, against 271 for the sign-off run of 4f2835c. ccm_100ma at a second corner adds about 7 minutes, for about 278, and the longer vco_peak is not included, because its new length is not known to us. The aim is 190 CPU minutes, so these changes do not reach it. On 2 cores the same work would take about 140 minutes, over the 120 of CI.
 
 We also looked at the settling of the other decks. load_2ma keeps its 10 us. Measured on its tt waveform cut to 54 us, a window from 4 us would take in the first SFM periods, which grow from 5.0 to 8.5 us, and the period spread would read 12.8 % against 5.9 %.
+
+## Sign-off run of this round
+
+The `.ci/run` of commit f78365e, on a clean clone with an empty HOME, exited 0 after 63 min 51 s and 307 CPU minutes. Four 150 us start-up runs of `make long` shared the 8 cores for all of it, so twelve simulations ran on eight cores, and the CPU minutes are inflated by the sharing as well as the wall time. The time points are the fairer measure: 2.34 million against 2.12 million in the run of commit 4f2835c.
+
+| Change in this round | Time points |
+|---|---|
+| load_step starts the step at 9.5 us and ends 24 us after it, with the output held in band for the last 4 us | 102 641 at tt against 127 989 (-20 %) |
+| ccm_100ma also at ss_hot, for the spill limit | +36 016 |
+| vco_peak counts idle clock edges over 120 us, in the bench and in the floor fault's rerun | about +9 000 a run, eight runs |
+| loop_gain_5ma holds five periods of its 20 kHz base | 59 653 at tt against 47 186 |
+| bond-wire pins in every converter deck | +1 to +3 % a run |
+
+The load-step record ends 24 us after the step because every corner recovered within 14.6 us in the runs of this round; a recovery beyond 20 us reads as a miss, which is stricter than the row's 30 us.
