@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_OUT := build/sim
 CORE := build/layout/power_core.spice
 
-.PHONY: sim test pytest layout venv signoff long crossings clean
+.PHONY: sim test pytest layout venv signoff long crossings sweep transients datasheet clean
 
 sim: $(CORE) $(PYTHON)
 	$(SIGNOFF) sim signoff/appvane.toml load_30ma --corner tt --out $(SIM_OUT)
@@ -51,6 +51,23 @@ CROSS_CORNERS := x_ss_cold_bcs x_ff_hot_22 x_ff_hot_wcs x_ss_hot_33 x_tt_cold_33
 crossings: $(CORE) $(PYTHON)
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
 		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$${bench}_$${corner}; done; done
+
+# Records on the model, characterised at each corner, from 0.1 to 100 mA and over 1 ms transients
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+MODEL_OUT := build/model
+
+sweep transients: $(CORE) $(PYTHON)
+	@mkdir -p $(MODEL_OUT)
+	@for corner in $(MODEL_CORNERS); do \
+		$(SIGNOFF) sim benches/model.toml $@ --corner $$corner --out build/model_runs/$@_$$corner || exit 1; \
+		cp build/model_runs/$@_$$corner/spec/$@/$$corner/*.csv $(MODEL_OUT)/ || exit 1; done
+	awk 'FNR > 1 || NR == 1' $(MODEL_OUT)/$@_summary_*.csv > $(MODEL_OUT)/$@_summary.csv
+
+# The datasheet from the last sign-off run in build/signoff and the model records in build/model
+RUN_NAME ?= the sign-off run of make test in this tree
+
+datasheet: $(PYTHON)
+	$(PYTHON) doc/datasheet.py --signoff build/signoff/appvane --model $(MODEL_OUT) --run-name "$(RUN_NAME)"
 
 clean:
 	rm -rf build
