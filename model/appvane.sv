@@ -38,6 +38,7 @@ module appvane (
   localparam real T_BIAS = 0.7e-6;     // bias start-up after en
 
   // VCO FOLDBACK
+  localparam real FOLD_DEPTH = 0.9;    // share of the clamp current that the foldback takes (xnfo)
   localparam real FOLD_WIDTH = 0.05;   // V, input pair of the foldback
   localparam real MIN_SHARE = 0.01;    // minimum current while folded back
   localparam real T_EARLY = 30e-9;     // where the threshold table was read in the on-time
@@ -49,10 +50,9 @@ module appvane (
   localparam int  TABLE_SIZE = 16;
 
   // CHARACTERISED PARAMETERS
-  real r_hs, r_ls, q_gate, v_diode, t_dead;
+  real r_hs, r_ls, q_gate, e_switch, v_diode, t_dead;
   real f_clamp, slope, t_peak, t_min_on, i_zcd, t_zcd;
-  real iq_idle, q_cycle, v_fold, f_fold;
-  real fold_depth;                     // share of the clamp current that the foldback takes
+  real iq_idle, q_cycle, v_fold;
   real ve_table [TABLE_SIZE];
   real f_table [TABLE_SIZE];
   real ith_table [TABLE_SIZE];
@@ -67,7 +67,7 @@ module appvane (
   real r_pin, ve_clamp, vtop;
 
   // LOSS METERS, J since time 0
-  real loss_high, loss_low, loss_pins, loss_dcr, loss_diode, loss_gate, loss_quiescent;
+  real loss_high, loss_low, loss_pins, loss_dcr, loss_diode, loss_gate, loss_switching, loss_quiescent;
 
   // Piecewise-linear VCO table against VE, held flat beyond its ends
   function automatic real lookup(input real x, input logic want_threshold);
@@ -98,7 +98,7 @@ module appvane (
 
   // Foldback current as a share of the clamp current, zero once vout is well above v_fold
   function automatic real fold_share(input real v);
-    return fold_depth / (1.0 + $exp((v - v_fold) / FOLD_WIDTH));
+    return FOLD_DEPTH / (1.0 + $exp((v - v_fold) / FOLD_WIDTH));
   endfunction
 
   function automatic real frequency(input real v_error, input real v_out);
@@ -140,6 +140,7 @@ module appvane (
     r_hs = parameter_value("r_hs");
     r_ls = parameter_value("r_ls");
     q_gate = parameter_value("q_gate");
+    e_switch = parameter_value("e_switch");
     f_clamp = parameter_value("f_clamp");
     slope = parameter_value("slope");
     t_peak = parameter_value("t_peak");
@@ -151,7 +152,6 @@ module appvane (
     v_diode = parameter_value("v_diode");
     t_dead = parameter_value("t_dead");
     v_fold = parameter_value("v_fold");
-    f_fold = parameter_value("f_fold");
     temp = parameter_value("temp");
     table_length = 0;
     name = "ve_1=%f";
@@ -164,7 +164,6 @@ module appvane (
     end
     if (table_length < 2) $fatal(1, "appvane: the VCO table needs two levels or more");
     r_pin = R_PIN_27C * (1.0 + PIN_TC * (temp - 27.0));
-    fold_depth = 1.0 + MIN_SHARE - f_fold / f_clamp;
 
     // VE where the VCO current reaches the clamp, which the start-up hold replica holds
     ve_clamp = ve_table[table_length-1];
@@ -202,6 +201,7 @@ module appvane (
     loss_dcr = 0.0;
     loss_diode = 0.0;
     loss_gate = 0.0;
+    loss_switching = 0.0;
     loss_quiescent = 0.0;
     if ($value$plusargs("vout_start=%f", value)) vcap = value;
     if ($value$plusargs("ve_start=%f", value)) begin
@@ -224,8 +224,9 @@ module appvane (
     event_pending = 1'b0;
     if (next == HIGH) begin
       t_high = now;
-      input_energy = input_energy + pvin * q_gate;
+      input_energy = input_energy + pvin * q_gate + e_switch;
       loss_gate = loss_gate + pvin * q_gate;
+      loss_switching = loss_switching + e_switch;
     end
     if (next == DEAD) begin
       event_pending = 1'b1;

@@ -18,6 +18,7 @@ module appvane_tb;
 
   int failures = 0;
   real window_seconds;
+  real r_load = 0.0;                   // resistive load while non-zero, else iload as set
   int csv = 0;
   real vdd;
 
@@ -36,6 +37,7 @@ module appvane_tb;
     wait_seconds(SAMPLE);
     if ($isunknown(hs) || $isunknown(en) || bad_real(sw) || bad_real(vout) || bad_real(input_energy))
       unknown_samples++;
+    if (r_load > 0.0) iload = vout / r_load;
     sum_vout += vout * SAMPLE;
     sum_time += SAMPLE;
     if (dut.il > peak_il) peak_il = dut.il;
@@ -63,7 +65,7 @@ module appvane_tb;
   endfunction
 
   // LOSS TERMS OF THE MODEL
-  real loss_start [7], loss_end [7];
+  real loss_start [8], loss_end [8];
 
   function automatic string loss_name(input int k);
     case (k)
@@ -73,6 +75,7 @@ module appvane_tb;
       3: return "dcr";
       4: return "diode";
       5: return "gate";
+      6: return "switching";
       default: return "quiescent";
     endcase
   endfunction
@@ -85,6 +88,7 @@ module appvane_tb;
       3: return dut.loss_dcr;
       4: return dut.loss_diode;
       5: return dut.loss_gate;
+      6: return dut.loss_switching;
       default: return dut.loss_quiescent;
     endcase
   endfunction
@@ -110,7 +114,7 @@ module appvane_tb;
     join_any
     disable first_edge;
     t0 = $time * 1e-12;
-    for (int k = 0; k < 7; k++) loss_start[k] = loss(k);
+    for (int k = 0; k < 8; k++) loss_start[k] = loss(k);
     e_in0 = input_energy;
     e_out0 = output_energy;
     sum_vout = 0.0;
@@ -122,7 +126,7 @@ module appvane_tb;
       edges++;
     end
     t1 = $time * 1e-12;
-    for (int k = 0; k < 7; k++) loss_end[k] = loss(k);
+    for (int k = 0; k < 8; k++) loss_end[k] = loss(k);
     window_seconds = t1 - t0;
     efficiency = 100.0 * (output_energy - e_out0) / (input_energy - e_in0);
     fsw = edges / (t1 - t0);
@@ -156,7 +160,7 @@ module appvane_tb;
     string name;
     name = load_name(amps);
     steady(amps, settle, 16, 40e-6, efficiency, fsw, v_mean, peak, drift, iq);
-    for (int k = 0; k < 7; k++)
+    for (int k = 0; k < 8; k++)
       $display("loss_%s_%s_mw = %.5f", loss_name(k), name, (loss_end[k] - loss_start[k]) / window_seconds * 1e3);
     $display("efficiency_%s_pct = %.4f", name, efficiency);
     $display("fsw_%s_khz = %.3f", name, fsw * 1e-3);
@@ -205,8 +209,9 @@ module appvane_tb;
 
   task automatic startup_test(input string path, input real amps);
     real t_enable;
+    // a resistor, as in the transistor bench, so that the load lets go of a low output
     en = 1'b0;
-    iload = amps;
+    r_load = V_TARGET / amps;
     open_record(path, 0.5e-6);
     wait_seconds(10e-6);
     en = 1'b1;

@@ -20,7 +20,9 @@ def characterise(folder):
     if done.returncode != 0:
         raise ModelError(f"characterisation failed: {done.stderr.strip().splitlines()[-1:] or 'no reason'}")
     print(done.stdout, end="")
-    return read_parameters(folder / "params.txt")
+    # the corner's supply and temperature travel with the characterised values
+    return read_parameters(folder / "params.txt") | {"vdd": float(os.environ["SIGNOFF_VDD"]),
+                                                       "temp": float(os.environ["SIGNOFF_TEMP"])}
 
 
 def transistors(folder):

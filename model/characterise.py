@@ -27,7 +27,7 @@ class CharacterisationError(Exception):
 # Each deck and the values that it must print
 RESULTS = {
     "switch": ["supply", "r_hs", "r_ls", "v_diode", "t_dead"],
-    "gate_charge": ["q_gate"],
+    "gate_charge": ["q_gate", "e_stage", "i2t_high", "i2t_low"],
     "vco_table": [f"{kind}_{level}" for level in range(1, LEVELS + 1)
                   for kind in ("ve", "f", "ith")] + ["ready_v", "f_clamp", "slope",
                                                       "fold_found", "v_fold"],
@@ -37,7 +37,7 @@ RESULTS = {
 }
 
 # Scale and unit on stdout, in order of priority
-UNITS = {"r_hs": (1e3, "mohm"), "r_ls": (1e3, "mohm"), "q_gate": (1e12, "pc")}
+UNITS = {"r_hs": (1e3, "mohm"), "r_ls": (1e3, "mohm"), "q_gate": (1e12, "pc"), "e_switch": (1e12, "pj")}
 for level in range(1, LEVELS + 1):
     UNITS.update({f"ve_{level}": (1, "v"), f"f_{level}": (1e-6, "mhz"),
                   f"ith_{level}": (1e3, "ma")})
@@ -154,6 +154,9 @@ def characterise():
                 raise CharacterisationError(f"{name}: {key} missing from the log")
         check(results, name, supply)
         found.update(results)
+
+    # Switching energy: the stage's loss in the cycle beyond both switches' conduction
+    found["e_switch"] = found["e_stage"] - found["r_hs"] * found["i2t_high"] - found["r_ls"] * found["i2t_low"]
 
     # The comparator's delay to zc and the logic and driver's from zc to gn add up
     found["t_zcd"] = found["t_zc_delay"] + found["t_zc_gn"]

@@ -1,4 +1,4 @@
-Appvane characterisation: gate charge drawn by the driver in one DCM cycle
+Appvane characterisation: gate charge and switching energy of one DCM cycle
 .include @HEADER@
 .include @NETLIST@
 
@@ -35,12 +35,30 @@ xcore pvin 0 sw gp gn sns power_core
 vsns sns sw 0
 
 .control
-save i(vdriver) i(lout)
+save i(vdriver) i(lout) i(vpower) v(sw) v(gp) v(gn)
 tran 0.1n $&cycle_end 0 5n
 meas tran q_driver integ i(vdriver) from=$&cycle_start to=$&cycle_end
 meas tran i_peak max i(lout) from=$&cycle_start to=$&cycle_end
 let q_gate = -q_driver
 echo "RESULT q_gate $&q_gate"
 echo "RESULT i_peak $&i_peak"
+
+* STAGE LOSS
+* Energy from the core's supply less what reaches the inductor at sw, so both switches'
+* conduction and every switching loss, and the squared current while each gate is on, from
+* which the conduction part is taken out with the switch deck's resistances.
+let vmid = supply/2
+let p_core = -supply*i(vpower)
+let p_sw = v(sw)*i(lout)
+let i2_high = (v(gp) lt vmid)*i(lout)*i(lout)
+let i2_low = (v(gn) gt vmid)*i(lout)*i(lout)
+meas tran e_core integ p_core from=$&cycle_start to=$&cycle_end
+meas tran e_sw integ p_sw from=$&cycle_start to=$&cycle_end
+meas tran i2t_high integ i2_high from=$&cycle_start to=$&cycle_end
+meas tran i2t_low integ i2_low from=$&cycle_start to=$&cycle_end
+let e_stage = e_core-e_sw
+echo "RESULT e_stage $&e_stage"
+echo "RESULT i2t_high $&i2t_high"
+echo "RESULT i2t_low $&i2t_low"
 .endc
 .end

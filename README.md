@@ -32,6 +32,10 @@ Appvane is a 1.2 V synchronous buck converter IP on IHP SG13G2 for a wearable he
 
 The top level `cells/buck.spice` only wires the eight leaf cells (bias, error_amp, vco, peak_comp, zcd_comp, pwm_logic, driver, power_core). Besides the ports of the plan, the vco has a vout input (foldback), a set output and a spill current output, and peak_comp takes that spill current in place of VE, so that the handover between SFM and PWM comes from one VE-to-current stage. peak_comp also takes pvin, sw and gp, because it holds its inputs near pvin while the high side is off, the bias cell has a ready output that holds the PWM latches reset until the bias is up, and the driver takes vout for the damping switch that joins sw to vout while both switches are off in DCM.
 
+## Logic
+
+The IP has no synthesised logic, so it has no synthesis, place-and-route or timing flow. The PWM latch, blanking and gates (pwm_logic) are hv gates drawn as transistors on the 2.2 to 3.3 V domain, because the kit's standard cells need a 1.2 V supply, and the only 1.2 V rail is the converter's own output, which is absent until the converter runs. The only SystemVerilog is the real-number model (`model/`).
+
 ## Results
 
 Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only, pre_layout=0). The figures come from the sign-off run of `signoff/appvane.toml` by the `.ci/run` of commit f78365e, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list) for the models configuration and SIGNOFF PASS for the power core. Each package pin (pvin, pgnd, sw) is a 1 nH gold bond wire with its DC resistance and skin effect (`benches/board.inc`). Rows not met are in `signoff/pending` with their figures and reasons.
@@ -137,8 +141,11 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make test` | Builds `build/venv` (numpy, scipy, matplotlib, pytest) and the layout, runs the measurement tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make long` | Runs at every corner what CI holds at fewer corners, or not at all: loop_gain_5ma, ccm_100ma and startup_en (`benches/long.toml`), as recorded in `doc/long_runs.md` |
 | `make crossings` | Runs one bench a block at the five crossings of the specification ranges (`benches/crossings.toml`), as recorded in `doc/crossings.md` |
+| `make sweep` | Characterises the blocks at each corner and runs the model from 0.1 to 100 mA (25 loads) in Icarus and Verilator (`benches/model.toml`), into `build/model/` |
+| `make transients` | The same characterisation, then 1.2 ms start-up from enable, a 0.1 to 100 mA load step and a 2.2 to 3.3 V line step on the model, into `build/model/` |
+| `make datasheet` | Writes `doc/datasheet.md` and its plots from the sign-off run in `build/signoff/` and the records in `build/model/` (`RUN_NAME` names the sign-off run) |
 
-`.ci/run` installs make, rsync and python3-venv from Debian, checks that ngspice, signoff, KLayout and Magic are on the path, and calls `make test`. The benches' post steps run on `build/venv/bin/python3`, so nothing is taken from the system Python.
+`.ci/run` installs make, rsync and python3-venv from Debian (and Icarus and Verilator where the image lacks them), checks that ngspice, signoff, KLayout, Magic, Icarus and Verilator are on the path, and calls `make test`. The benches' post steps run on `build/venv/bin/python3`, so nothing is taken from the system Python.
 
 ## Layout of the repository
 
@@ -147,6 +154,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | cells/ | One SPICE subcircuit a block, and the top level buck |
 | benches/ | ngspice decks, one a figure group; `board.inc` holds the cell, input capacitor, package pins, reference and output filter shared by the converter decks |
 | measure/ | Python measurements called by the benches' post step (efficiency, frequency, ripple, step response, loop gain, start-up) |
+| model/ | The real-number SystemVerilog model and its testbench, the characterisation decks and scripts, the model bench and the long records on the model |
 | layout/ | KLayout Python scripts of the power-stage core: the drawing, the extraction and the snapshot in `doc/power_core_layout.png` |
 | tests/ | pytest tests of the measurements on synthetic waveforms (`tests/cases/`) and the planted fault patches (`tests/faults/`) |
 | signoff/ | The models configuration, the power core's analog configuration, the locked limits and the pending list |
