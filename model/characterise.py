@@ -11,7 +11,7 @@ DECKS = ROOT / "model" / "decks"
 BUCK = ROOT / "cells" / "buck.spice"
 LEVELS = 10
 
-# Log lines that end a run: ngspice errors, failed measurements, aborted or stalled transients
+# Log lines that end a run, such as errors, failed measurements and stalled transients
 FATAL = re.compile(
     r"^[ \t]*error|\berror:|failed!|aborted|timestep too small|no such vector|"
     r"source stepping failed|interrupted due to error",

@@ -14,8 +14,8 @@ lout sw lx 2.2u
 rdcr lx vout 0.1
 
 * GATE DRIVE
-* Two cycles 700 ns apart: 150 ns of high side, then low side for 0.9 of the ideal fall time,
-* so the current is near zero when both switches open.
+* Two cycles 700 ns apart, each with 150 ns of high side and then low side for 0.9 of the
+* ideal fall time, so the current is near zero when both switches open.
 .param period=700n ton=150n tls={0.9*ton*(vdd-1.2)/1.2}
 .param t1=100n t2={t1+period}
 ven en 0 pwl(0 0 20n 0 22n {vdd})

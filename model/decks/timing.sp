@@ -28,11 +28,13 @@ crmp ramp 0 8p
 cspill spill 0 20f
 
 * LOGIC INPUTS
-* Set and zc pulses of 7 ns through 1 kOhm. A: a turn-on at zero current, an inductor-like
-* rise to 50 mA and then 25 mA/us find the static peak trip. C: a turn-on with 130 mA already
-* on the low side gives the minimum on-time. The current then falls to zero and zc opens the
-* low side. B: an inductor-like pulse from zero to 130 mA gives the trip delay, and zc near
-* zero current on its way down the low side's turn-off delay.
+* Set and zc pulses of 7 ns through 1 kOhm, in three events.
+* A (ta) turns on at zero current, and an inductor-like rise to 50 mA and then 25 mA/us find
+*   the static peak trip.
+* C (tc) turns on with 130 mA already on the low side and gives the minimum on-time. The
+*   current then falls to zero and zc opens the low side.
+* B (tb) carries an inductor-like pulse from zero to 130 mA for the trip delay, and zc near
+*   zero current on its way down gives the low side's turn-off delay.
 * A starts at zero current because at ff_hot a turn-on into 50 to 60 mA trips the comparator
 * 20 to 35 ns after the blanking ends, well below its static trip.
 .param ta=300n tc={ta+1.55u} tb={tc+1u} rise={(vdd-1.2)/2.2u} fall={1.2/2.2u}
