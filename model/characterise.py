@@ -27,7 +27,7 @@ class CharacterisationError(Exception):
 # Each deck and the values that it must print
 RESULTS = {
     "switch": ["supply", "r_hs", "r_ls", "v_diode", "t_dead"],
-    "gate_charge": ["q_gate", "e_stage", "i2t_high", "i2t_low"],
+    "gate_charge": ["q_gate", "e_stage", "i2t_high", "i2t_low", "e_diode"],
     "vco_table": [f"{kind}_{level}" for level in range(1, LEVELS + 1)
                   for kind in ("ve", "f", "ith")] + ["ready_v", "f_clamp", "slope",
                                                       "fold_found", "v_fold"],
@@ -155,8 +155,9 @@ def characterise():
         check(results, name, supply)
         found.update(results)
 
-    # Switching energy: the stage's loss in the cycle beyond both switches' conduction
-    found["e_switch"] = found["e_stage"] - found["r_hs"] * found["i2t_high"] - found["r_ls"] * found["i2t_low"]
+    # Switching energy: the stage's loss in the cycle beyond both switches' conduction and the body diode
+    found["e_switch"] = (found["e_stage"] - found["r_hs"] * found["i2t_high"] - found["r_ls"] * found["i2t_low"]
+                         - found["e_diode"])
 
     # The comparator's delay to zc and the logic and driver's from zc to gn add up
     found["t_zcd"] = found["t_zc_delay"] + found["t_zc_gn"]

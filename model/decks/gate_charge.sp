@@ -46,19 +46,23 @@ echo "RESULT i_peak $&i_peak"
 * STAGE LOSS
 * Energy from the core's supply less what reaches the inductor at sw, so both switches'
 * conduction and every switching loss, and the squared current while each gate is on, from
-* which the conduction part is taken out with the switch deck's resistances.
+* which the conduction part is taken out with the switch deck's resistances. The body diode's
+* share is taken out too, because the model runs its own dead time.
 let vmid = supply/2
 let p_core = -supply*i(vpower)
 let p_sw = v(sw)*i(lout)
 let i2_high = (v(gp) lt vmid)*i(lout)*i(lout)
 let i2_low = (v(gn) gt vmid)*i(lout)*i(lout)
+let p_diode = (v(sw) lt -0.3)*(-v(sw))*i(lout)
 meas tran e_core integ p_core from=$&cycle_start to=$&cycle_end
 meas tran e_sw integ p_sw from=$&cycle_start to=$&cycle_end
 meas tran i2t_high integ i2_high from=$&cycle_start to=$&cycle_end
 meas tran i2t_low integ i2_low from=$&cycle_start to=$&cycle_end
+meas tran e_diode integ p_diode from=$&cycle_start to=$&cycle_end
 let e_stage = e_core-e_sw
 echo "RESULT e_stage $&e_stage"
 echo "RESULT i2t_high $&i2t_high"
 echo "RESULT i2t_low $&i2t_low"
+echo "RESULT e_diode $&e_diode"
 .endc
 .end
