@@ -218,7 +218,6 @@ cwsa sa agnd 3f ; estimate
 cwsb sb agnd 3f ; estimate
 cwfp fp agnd 5f ; estimate
 cwfs fs agnd 3f ; estimate
-cwhold hold agnd 3f ; estimate
 cwsp sp agnd 5f ; estimate
 cwenb enb agnd 3f ; estimate
 cwt11 t11 agnd 2f ; estimate

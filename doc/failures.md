@@ -26,6 +26,7 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 - **Timestep too small at bat in vco_peak.** A 50 ns step of VE from 0 V to 2.88 V in the 50 ns-step idle run stopped at tt, and a 1 us ramp still stopped at ff_hot, both near 131 us. The top of VE is now measured at the end of the third run, which uses a 5 ns maximum step, and the idle run holds VE at 0 V.
 - **Start-up step at the release of the spill cut.** With VE at its rail during the cut, the whole spill of a railed VE reached the threshold in one step when the cut opened (418 mA at tt). VE is now held at a replica of the VE-to-current device while the spill is cut, and the spill is limited. The amplifier is still saturated when the hold opens, and its 4.5 uA through Rz takes VE to its top at once, so the first pulses run at the spill limit and above it (280.6 mA at 43.6 us at tt, 37 mA over the 243 mA limit, and 337.3 mA at 54.8 us at ff_hot, 72 mA over its 265 mA limit, in an 80 us scratch copy of startup_en). At ff_hot VE stays at its rail for about 16 us after the release. The threshold does not yet follow the soft start, and the excess over the limit has not been traced.
 
+- **Frequency above the clamp at the top of VE.** The model's characterisation reads the VCO at ten VE levels up to the error amplifier's top. Above the spill limit the frequency leaves its clamp: 2.23 MHz at 2.37 V, 3.00 MHz at 2.63 V and 4.16 MHz at 2.88 V at tt (3.92 MHz at ff_hot). vco_peak reads the clamp at 1.8 V only, so no row sees it. Open (signoff/pending, vco_above_clamp).
 - **Start-up peak of 321 to 329 mA with the soft start tied.** With VE held at the handover and the soft start tied to the divided output during the hold, VE stayed near 1.1 to 1.4 V after the release, but the inductor still peaked at 328.7 mA at tt and 321.1 mA at ff_hot (80 us runs), in the first cycles after the release. The foldback ended at vout of 0.35 to 0.45 V, where a pulse of the minimum on-time (blanking and comparator delay, about 70 ns) at the 2 MHz clamp adds more current than the off-time removes, so the current ratcheted. The foldback reference is now at 10/12 of the trip level, about 0.5 V.
 - **Start-up too slow with the foldback at 0.5 V.** With the foldback reference at about 0.5 V, the peak fell to 121 to 289 mA, but the output climbed only 3 to 4 mV a microsecond during the hold and was still at 0.49 to 0.87 V at 150 us (startup_en at every corner). The foldback pair's wide linear range lowers the frequency at every low output, not only near the reference. Open, with the three attempts recorded.
 
@@ -97,3 +98,11 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 - **False trip at 75 mA.** sw is still at pvin when ls_on rises, which kicked the common-gate source and gate nodes. The replica gate is now delayed, its source clamped to pgnd, and zc held low a few ns longer.
 - **Late trip.** zc came 25 mA late, because the first stage had too little gain and speed for an input that moves 0.14 mV/ns. The second stage now copies the reference device, the branch carries 8 uA and the anticipation offset is larger (about 23 mA).
 - **Converter stopped at ss_cold with the fast cell.** load_30ma stopped with timestep too small at 1.55 us on a comparator trip. The second stage and its feedback device formed a high-gain positive loop, which the solver entered on a 2 ns step. The feedback is removed, and a 60 uA second stage that sinks slightly more than its pull-up at the trip level wins the delay back (16.0 to 18.9 ns).
+
+## model
+
+- **Icarus and Verilator disagreed in the fourth digit.** The first model stepped with real-valued delays in a 1 ns time unit, and the testbench sampled on the same grid. The two simulators rounded the delays differently (78.087 against 78.116 kHz at 1 mA) and ordered same-time events differently. The solver now steps in whole picoseconds ending on odd ones, and the testbench acts on even ones, so both print the same figures to the last digit.
+- **Icarus 12 could not build the model.** break, return from a task and a whole-array initial value are Icarus 13 only. They are rewritten, so Debian's Icarus 12 builds the same model as the image's Icarus 13.
+- **Model 2.3 points above the transistors at 30 mA.** With conduction, gate charge and the controller current alone, the model read 94.11 % at tt against 91.86 %. The transistor stage (load_30ma of the sign-off run) loses 2.44 mW between pvin and sw, against 1.40 mW of conduction and gate charge in the model, so about 0.55 nJ a cycle went in switching. The gate-charge deck now also measures the stage's loss in its DCM cycle, and what is left after both switches' conduction is the switching energy e_switch that the model draws at each turn-on (720 pJ at tt). The model then read 90.83 % at tt.
+- **Body diode counted twice.** The first switching energy held the dead-time diode loss, which the model also runs in its own dead time (760 pJ at ss_hot, 0.65 mW of diode loss on top). The deck now integrates the diode's share and the characterisation takes it out (497 pJ at ss_hot).
+- **Planted fault stopped the characterisation.** The first quiescent-mirror fault widened the peak comparator's nb reference tenfold. The comparator then never reached its static trip on the timing deck's slow ramp, and the bench failed with no figure, so the fault would have been caught by the bench's failure and not by the model's efficiency. The fault is now a slip in the bias cell's ib_zc output, which raises the zero-current comparator's current and leaves every deck running (controller current 217 uA at idle and model efficiency 59.5 % at 1 mA, tt, in a signoff sim of a patched copy).
