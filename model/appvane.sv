@@ -38,8 +38,7 @@ module appvane (
   localparam real T_BIAS = 0.7e-6;     // bias start-up after en
 
   // VCO FOLDBACK
-  localparam real FOLD_DEPTH = 0.9;    // share of the clamp current that the foldback takes (xnfo)
-  localparam real FOLD_WIDTH = 0.05;   // V, input pair of the foldback
+  localparam int  FOLD_LEVELS = 5;
   localparam real MIN_SHARE = 0.01;    // minimum current while folded back
   localparam real T_EARLY = 30e-9;     // where the threshold table was read in the on-time
 
@@ -53,6 +52,8 @@ module appvane (
   real r_hs, r_ls, q_gate, e_switch, v_diode, t_dead;
   real f_clamp, slope, t_peak, t_min_on, i_zcd, t_zcd;
   real iq_idle, q_cycle, v_fold;
+  real fold_level [FOLD_LEVELS];       // vout, V
+  real fold_cut [FOLD_LEVELS];         // frequency that the foldback takes off, Hz
   real ve_table [TABLE_SIZE];
   real f_table [TABLE_SIZE];
   real ith_table [TABLE_SIZE];
@@ -96,14 +97,20 @@ module appvane (
     return a > b ? a : b;
   endfunction
 
-  // Foldback current as a share of the clamp current, zero once vout is well above v_fold
-  function automatic real fold_share(input real v);
-    return FOLD_DEPTH / (1.0 + $exp((v - v_fold) / FOLD_WIDTH));
+  // Frequency that the foldback takes off, linear between the characterised levels from 0 V and
+  // falling to zero above the last
+  function automatic real fold_frequency(input real v);
+    int k;
+    real cut;
+    k = 1;
+    while (k < FOLD_LEVELS - 1 && v > fold_level[k]) k++;
+    cut = fold_cut[k-1] + (fold_cut[k] - fold_cut[k-1]) * (v - fold_level[k-1]) / (fold_level[k] - fold_level[k-1]);
+    return maximum(minimum(cut, f_clamp), 0.0);
   endfunction
 
   function automatic real frequency(input real v_error, input real v_out);
     real f;
-    f = lookup(v_error, 1'b0) - fold_share(v_out) * f_clamp;
+    f = lookup(v_error, 1'b0) - fold_frequency(v_out);
     if (f < 0.0) f = 0.0;
     if (hold) f = f + MIN_SHARE * f_clamp;
     return f;
@@ -164,6 +171,13 @@ module appvane (
     end
     if (table_length < 2) $fatal(1, "appvane: the VCO table needs two levels or more");
     r_pin = R_PIN_27C * (1.0 + PIN_TC * (temp - 27.0));
+
+    // the characterised levels hold the minimum current where the hold was asserted
+    for (int k = 0; k < FOLD_LEVELS; k++) begin
+      fold_level[k] = parameter_value($sformatf("fold_v_%0d", k + 1));
+      fold_cut[k] = f_clamp - parameter_value($sformatf("fold_f_%0d", k + 1))
+                    + MIN_SHARE * f_clamp * parameter_value($sformatf("fold_hold_%0d", k + 1));
+    end
 
     // VE where the VCO current reaches the clamp, which the start-up hold replica holds
     ve_clamp = ve_table[table_length-1];

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 BUCK = ROOT / "cells" / "buck.spice"
 LEVELS = 10
+FOLD_LEVELS = 5
 
 # Log lines that end a run, such as errors, failed measurements and stalled transients
 FATAL = re.compile(
@@ -34,6 +35,8 @@ RESULTS = {
     "timing": ["ready_v", "peak_static", "i_trip", "t_peak", "t_min_on", "t_zc_gn"],
     "zero_current": ["ready_v", "i_zcd", "t_zc_delay"],
     "supply": ["ready_v", "iq_idle", "q_cycle"],
+    "foldback": ["ready_v"] + [f"fold_{kind}_{level}" for level in range(1, FOLD_LEVELS + 1)
+                               for kind in ("v", "f", "hold")],
 }
 
 # Scale and unit on stdout, in order of priority
@@ -45,6 +48,9 @@ UNITS.update({"f_clamp": (1e-6, "mhz"), "slope": (1e-6, "a_per_us"), "t_peak": (
               "t_min_on": (1e9, "ns"), "i_zcd": (1e3, "ma"), "t_zcd": (1e9, "ns"),
               "iq_idle": (1e6, "ua"), "q_cycle": (1e12, "pc"), "v_diode": (1, "v"),
               "t_dead": (1e9, "ns"), "v_fold": (1, "v")})
+for level in range(1, FOLD_LEVELS + 1):
+    UNITS.update({f"fold_v_{level}": (1, "v"), f"fold_f_{level}": (1e-6, "mhz"),
+                  f"fold_hold_{level}": (1, "flag")})
 
 
 def setting(name):

@@ -13,7 +13,10 @@ from model.simulate import ModelError, build, plusargs, read_parameters, run
 def parameters():
     found = {"vdd": 3.0, "temp": 27, "r_hs": 0.5, "r_ls": 0.3, "q_gate": 100e-12, "f_clamp": 1.94e6,
              "slope": 0.19e6, "t_peak": 25e-9, "t_min_on": 55e-9, "i_zcd": 0.4e-3, "t_zcd": 17e-9,
-             "iq_idle": 70e-6, "q_cycle": 30e-12, "v_diode": 0.7, "t_dead": 3e-9, "v_fold": 0.5, "e_switch": 0.3e-9}
+             "iq_idle": 70e-6, "q_cycle": 30e-12, "v_diode": 0.7, "t_dead": 3e-9, "v_fold": 0.5, "e_switch": 0.3e-9,
+             "fold_v_1": 0.0, "fold_f_1": 0.1e6, "fold_hold_1": 1, "fold_v_2": 0.15, "fold_f_2": 0.27e6,
+             "fold_hold_2": 1, "fold_v_3": 0.4, "fold_f_3": 0.77e6, "fold_hold_3": 1, "fold_v_4": 0.65,
+             "fold_f_4": 1.3e6, "fold_hold_4": 0, "fold_v_5": 0.9, "fold_f_5": 1.73e6, "fold_hold_5": 0}
     levels = np.linspace(0.6, 2.88, 12)
     frequency = 1.94e6 * np.clip((levels - 0.75) / 0.45, 0, 1) ** 2
     threshold = np.where(levels < 1.2, 0.085, 0.085 + (levels - 1.2) / 1.68 * 0.158)

@@ -23,7 +23,7 @@ R_pin is the bond wire's 57 mOhm at 27 C with its 3.4e-3 per K. The output capac
 Controller:
 
 - **Error amplifier.** A transconductor of 40 uS whose output saturates at its 4.5 uA tail (I_TAIL tanh(gm (ref - vout/2) / I_TAIL)), 50 Mohm output resistance, Rz 1.3 Mohm with Cz 8.7 pF to ground and 0.14 pF on VE, solved by backward Euler in steps of at most 25 ns. VE stays between 0 and avin - 0.12 V. The reference is the lower of vref and the soft start, which rises at 60 nA / 10 pF from en.
-- **VCO.** The switching frequency is a table f(VE) from the characterisation, so the clamp and the VE at which the VCO stops (pulse skipping at light load) come from the cells. The foldback subtracts up to 90 % of the clamp frequency (the ratio of the cell's foldback mirror) through a logistic of 50 mV width about v_fold. While vout is below v_fold the start-up hold is asserted: the minimum current (1 % of the clamp) runs, VE is tied to the level where the VCO reaches its clamp, the soft start follows vout / 2 and the spill is cut.
+- **VCO.** The switching frequency is a table f(VE) from the characterisation, so the clamp and the VE at which the VCO stops (pulse skipping at light load) come from the cells. The foldback subtracts from it a frequency that falls with vout, linear between five levels characterised from 0 to 0.9 V (the foldback deck) and reaching zero above the last. While vout is below v_fold the start-up hold is asserted: the minimum current (1 % of the clamp) runs, VE is tied to the level where the VCO reaches its clamp, the soft start follows vout / 2 and the spill is cut.
 - **Peak threshold.** A table ith(VE) from the characterisation, read 30 ns into the on-time, so it holds the floor, the spill gain above the clamp and the spill limit, less the slope compensation (slope times the on-time beyond 30 ns). During the hold the threshold is the floor.
 - **Peak comparator.** The high side turns off t_peak after the inductor current crosses the threshold, but not before t_min_on after it turned on (blanking, comparator and driver).
 - **Zero-current comparator.** The low side turns off t_zcd after the current falls to i_zcd. What is left runs in the body diode until it reaches zero.
