@@ -33,8 +33,8 @@ TRANSIENT_COLUMNS = ["time_us", "vout_v", "il_ma", "ve_v", "vin_v", "iload_ma"]
 SUMMARY_COLUMNS = ["kind", "corner", "sim", "figure", "value"]
 LOAD_BENCHES = {2: "load_2ma", 30: "load_30ma", 50: "load_50ma"}  # mA
 TRANSIENTS = {
-    "startup": ("Start-up from enable", "il_ma", "inductor (mA)"),
-    "load_step": ("Load step", "il_ma", "current (mA)"),
+    "startup": ("Start-up from enable", "il_ma", "inductor at tt, 2.5 us mean (mA)"),
+    "load_step": ("Load step", "il_ma", "current at tt, 2.5 us mean (mA)"),
     "line_step": ("Line step", "vin_v", "supply (V)"),
 }
 
@@ -429,6 +429,12 @@ def settle_window(time, vout, band=0.01, margin=1.5):
     return time[0], min(time[-1], time[0] + margin * (time[outside[-1]] - time[0]))
 
 
+def smoothed(values, width=5):
+    # The records hold one sample each 0.5 us, which aliases the switching ripple, so the inductor
+    # current is shown as a running mean over five samples
+    return np.convolve(values, np.ones(width) / width, mode="same")
+
+
 def transient_plot(kind, records):
     _, second, second_label = TRANSIENTS[kind]
     first = next(iter(records.values()))
@@ -447,7 +453,10 @@ def transient_plot(kind, records):
         colour = COLOURS.get(corner, "grey")
         upper.plot(data["time_us"][shown], data["vout_v"][shown], style, color=colour, linewidth=0.8,
                    label=f"{corner}, {title}")
-        lower.plot(data["time_us"][shown], data[second][shown], style, color=colour, linewidth=0.6)
+        # The lower trace is drawn once, at tt where there is a tt record, because the Verilator
+        # record repeats the Icarus one and the sampled ripple of every corner makes a large plot
+        if simulator == "icarus" and (corner == "tt" or "tt" not in {key[0] for key in records}):
+            lower.plot(data["time_us"][shown], smoothed(data[second])[shown], color=colour, linewidth=0.6)
     if kind == "load_step":
         shown = (time >= window[0]) & (time <= window[1])
         lower.plot(time[shown], first["iload_ma"][shown], color="black", linewidth=1.0, label="load")

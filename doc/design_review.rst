@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any circuit existed, and a second reading of the plan and the specification added three cases (S1 to S3). Each row gives the failing case, its severity, the fix that is now in the circuit, and the run that covers it. The status is that of the sign-off run named in the README results (commit f78365e), on the schematic of every block with the power core extracted.
+The plan was reviewed by reading and hand calculation before any circuit existed, and a second reading of the plan and the specification added three cases (S1 to S3). Each row gives the failing case, its severity, the fix that is now in the circuit, and the run that covers it. The status is that of the sign-off run named in the README results (commit 5e3f111, whose figures match those of commit f78365e in their printed digits), on the schematic of every block with the power core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ The plan was reviewed by reading and hand calculation before any circuit existed
      - Start-up from enable with VE at its rail ratchets the inductor current while vout is low.
      - Minor
      - Soft start of the effective reference (about 100 us) and frequency foldback while vout is below about 0.35 V.
-     - startup_en (startup_regulation, startup_peak_current) by make long at every corner. With the cells of the sign-off run the output is still at 0.49 to 0.72 V at 150 us, so the start-up misses its regulation row (pending, R26).
+     - startup_en (startup_regulation, startup_peak_current) by make long at every corner. With the cells of the sign-off run the output is still at 0.49 to 0.72 V at 150 us, so the start-up misses its regulation row (pending, R26). The model's start-up from enable (make transients, 1.2 ms) follows startup_en at tt within 0.003 V at 98, 130.6 and 148 us after en (0.372, 0.513 and 0.720 V against 0.37, 0.513 and 0.719 V), and gives the time to regulation that the 150 us transistor run cannot: 185 us after en at tt (Real-number model, Long records).
    * - S1
      - No transistor run enabled the converter from 0 V with the cell steady, so an IP that never starts could pass.
      - Serious
@@ -206,7 +206,7 @@ The netlists and the sign-off run of the corners issue were read again for cases
      - The sign-off took 272 CPU minutes, which a 2-core machine can't finish within CI's 120 minutes, and the pins were lossless inductors.
      - Serious
      - Each pin is a gold bond wire with its DC resistance and skin-effect sections, the load step starts at 9.5 us and its record ends 24 us after the step, and the bench cost is recorded in the README.
-     - The CI run in the README and Attempts at the sign-off budget. Open (pending). The bond wires added 1 to 3 % of time points, because the pvin ring already died within 4 ns. The CI run took 63 min 51 s and 307 CPU minutes with four other simulations sharing the cores, and 2.34 million time points against 2.12 million before.
+     - The CI run in the README and Attempts at the sign-off budget. Open (pending). The bond wires added 1 to 3 % of time points, because the pvin ring already died within 4 ns. With the model bench the CI run of commit 5e3f111 took 58 min 26 s and 383 CPU minutes. The model bench cannot take over load_30ma's run, because the locked rows name load_30ma's figures and benches share no results.
    * - R31
      - The extracted core was simulated with pre_layout=0 and the schematic core with pre_layout=1, so the two views differed in device capacitance as well as in wiring, and the README did not say which view signs off.
      - Minor

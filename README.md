@@ -38,7 +38,7 @@ The IP has no synthesised logic, so it has no synthesis, place-and-route or timi
 
 ## Results
 
-Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only, pre_layout=0). The figures come from the sign-off run of `signoff/appvane.toml` by the `.ci/run` of commit f78365e, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list) for the models configuration and SIGNOFF PASS for the power core. Each package pin (pvin, pgnd, sw) is a 1 nH gold bond wire with its DC resistance and skin effect (`benches/board.inc`). Rows not met are in `signoff/pending` with their figures and reasons.
+Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only, pre_layout=0). The figures come from the sign-off run of `signoff/appvane.toml` by the `.ci/run` of commit 5e3f111, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list, 47 of 50 rows met) for the models configuration and SIGNOFF PASS for the power core. The cells differ from those of the run of commit f78365e only by a 3 fF wire estimate on the VCO's hold node, which moved no figure of the table in its printed digits. The datasheet (`doc/datasheet.md`, generated from the same run) gives every row with its minimum, typical and maximum. Each package pin (pvin, pgnd, sw) is a 1 nH gold bond wire with its DC resistance and skin effect (`benches/board.inc`). Rows not met are in `signoff/pending` with their figures and reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -85,9 +85,12 @@ Every block is simulated from its schematic except power_core, which is simulate
 | zcd_delay, block (ns) | 20 max | 17.4 | 18.9 | 16.0 | 16.4 | met |
 | pwm_logic_sequences, failures | 0 | 0 | 0 | 0 | 0 | met |
 | pwm_blanking (ns) | 40 to 60 | 49.2 | 53.9 | 52.3 | 44.8 | met |
-| model_efficiency_1ma, model_agreement | | | | | | the model is not built |
+| model_efficiency_1ma, from the model (%) | 70 min | 78.65 |  |  |  | met (row at tt) |
+| model_agreement, efficiency at 30 mA, model against transistors (points) | 3 max | 0.49 | 0.31 | 0.48 | 0.01 | met |
+| model_simulator_mismatches, Icarus against Verilator | 0 | 0 | 0 | 0 | 0 | met |
+| model_testbench_failures | 0 | 0 | 0 | 0 | 0 | met |
 
-The SFM-to-PWM handover shows in the switching frequency: 118 to 154 kHz at 2 mA and 1.77 to 1.97 MHz at 50 mA, where the VCO is clamped. A pulse at the floor carries about 12 nC, so 30 mA already runs near the clamp (1.75 to 1.97 MHz). Above the clamp the threshold rises with VE until the spill limit, which tops the threshold at 212 to 265 mA over the corners, so 100 mA from 2.2 V is carried at ss_hot. With VE at its bottom and the output above the foldback level the VCO stops (idle_edges), so a load below one floor pulse per VCO period no longer pumps the output up. The planted faults set_dominant_latch, floor_mirror_slip and zcd_replica_width are caught in this configuration, and sense_gate_contact by LVS in the power core's.
+The SFM-to-PWM handover shows in the switching frequency: 118 to 154 kHz at 2 mA and 1.77 to 1.97 MHz at 50 mA, where the VCO is clamped. A pulse at the floor carries about 12 nC, so 30 mA already runs near the clamp (1.75 to 1.97 MHz). Above the clamp the threshold rises with VE until the spill limit, which tops the threshold at 212 to 265 mA over the corners, so 100 mA from 2.2 V is carried at ss_hot. With VE at its bottom and the output above the foldback level the VCO stops (idle_edges), so a load below one floor pulse per VCO period no longer pumps the output up. The planted faults set_dominant_latch, floor_mirror_slip, zcd_replica_width and quiescent_mirror are caught in this configuration, and sense_gate_contact by LVS in the power core's. quiescent_mirror raises the zero-current comparator's bias eightfold, and the model bench, which takes the controller current from its characterisation, then read 59.51 % at 1 mA at tt in the sign-off run.
 
 The phase margin at 50 mA reads 64.8 to 69.7 degrees with the crossover at 112 to 131 kHz, with tones on odd multiples of 62.5 kHz (62.5, 187.5, 312.5 and 437.5 kHz), so second-order products of the tones fall between them. The margin is interpolated between tones three times apart, which the measure's tests put within about 1.4 degrees on known loops. At 5 mA and tt the margin is 74.9 degrees at 26.9 kHz, but the half-amplitude runs in Long runs show that figure moving with the tone amplitude, so it stands as an estimate in `signoff/pending`.
 
@@ -110,25 +113,41 @@ With the doubled capacitance the high side's gate stays longer on its Miller pla
 
 The plot shows the last 4 us of load_30ma at tt, from `make sim` on a fresh clone of commit f78365e with nothing built before it (10 min 14 s, schematic with the power core extracted, the circuit of the sign-off run). The converter runs near the 2 MHz clamp (1.87 MHz) with pulses near 102 mA, and between pulses the damping switch holds sw at vout.
 
-The whole of CI (`.ci/run` on a clean clone of commit f78365e, with an empty HOME) exited 0 after 63 min 51 s and 307 CPU minutes (user and system time of the whole run). Four start-up runs of `make long` shared the 8 cores during it, so twelve simulations ran at once for most of it, and neither figure is that of an idle machine. The aim is 30 minutes and 200 CPU minutes, and a 2-core machine can't finish more than about 220 CPU minutes within CI's 120 minutes, so the miss stands in `signoff/pending` (ci_budget). The run wrote 2.34 million time points, against 2.12 million in the run of commit 4f2835c: ccm_100ma at ss_hot, the idle-edge run of vco_peak (twice, with its fault) and the longer 5 mA window added more than the shorter load step took away (Attempts at the sign-off budget).
+The whole of CI (`.ci/run` on a clean clone of commit 5e3f111, with an empty HOME; three one-minute trials of the foldback deck shared the cores in its first two minutes, and nothing else ran) exited 0 after 58 min 26 s and 383 CPU minutes (user and system time of the whole run). The aim is 30 minutes and 200 CPU minutes with the model bench, and a 2-core machine can't finish more than about 220 CPU minutes within CI's 120 minutes, so the miss stands in `signoff/pending` (ci_budget). The model bench added its 9 us transistor run at 30 mA and its characterisation at every corner, and reran at tt for its fault. The run wrote about 2.43 million time points in the rows and 0.31 million in the four faults, against 2.34 million and 0.23 million (three faults) in the run of commit f78365e.
 
 | Bench | Converter time | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| load_2ma | 60 us | 44 944, 555 s | 43 498, 539 s | 41 883, 511 s | 48 666, 671 s |
-| load_30ma | 14 us | 54 083, 946 s | 51 611, 972 s | 47 112, 877 s | 55 126, 1014 s |
-| load_50ma | 12 us | 47 216, 824 s | 41 375, 763 s | 38 841, 645 s | 47 104, 818 s |
-| load_step | 33.5 us | 102 641, 1719 s | 91 611, 1607 s | 85 185, 1443 s | 104 517, 1810 s |
-| loop_gain | 18 us | 69 933, 1114 s | 63 016, 1120 s | 58 276, 1025 s | 69 961, 1316 s |
-| loop_gain_5ma | 55 us | 59 653, 898 s |  |  |  |
-| ccm_100ma, 2.2 V | 12 us | 39 932, 801 s |  | 36 016, 710 s |  |
-| shutdown | 4 us | 414, 10 s | 409, 9 s | 409, 9 s | 419, 30 s |
-| vco_peak | 4 runs | 28 463, 311 s | 25 573, 279 s | 23 302, 258 s | 27 297, 246 s |
-| peak_delay | 2 runs | 6 497, 40 s | 6 358, 30 s | 6 141, 31 s | 6 424, 39 s |
-| zcd_trip | 7.6 us | 9 308, 57 s | 9 733, 40 s | 9 289, 36 s | 8 978, 36 s |
-| bias_startup | 3 runs | 10 373, 32 s | 10 353, 25 s | 10 323, 26 s | 10 354, 31 s |
-| pwm_logic | 2 us | 21 383, 23 s | 21 127, 22 s | 20 910, 27 s | 21 375, 22 s |
+| load_2ma | 60 us | 44 944, 464 s | 43 496, 429 s | 41 882, 418 s | 48 669, 553 s |
+| load_30ma | 14 us | 54 090, 774 s | 51 610, 770 s | 47 127, 657 s | 55 110, 764 s |
+| load_50ma | 12 us | 47 209, 688 s | 41 354, 522 s | 38 841, 548 s | 47 108, 666 s |
+| load_step | 33.5 us | 102 632, 1301 s | 91 630, 1113 s | 85 176, 1056 s | 104 528, 1295 s |
+| loop_gain | 18 us | 69 947, 895 s | 63 040, 827 s | 58 290, 713 s | 69 948, 899 s |
+| loop_gain_5ma | 55 us | 59 644, 592 s |  |  |  |
+| ccm_100ma, 2.2 V | 12 us | 39 936, 492 s |  | 36 012, 422 s |  |
+| model | 9 us and 7 decks | 83 801, 592 s | 82 782, 572 s | 75 567, 514 s | 80 942, 583 s |
+| shutdown | 4 us | 414, 5 s | 409, 6 s | 409, 9 s | 419, 28 s |
+| vco_peak | 4 runs | 28 445, 154 s | 25 598, 163 s | 23 316, 134 s | 27 275, 168 s |
+| peak_delay | 2 runs | 6 497, 19 s | 6 358, 23 s | 6 141, 17 s | 6 424, 20 s |
+| zcd_trip | 7.6 us | 9 308, 25 s | 9 733, 24 s | 9 289, 21 s | 8 978, 24 s |
+| bias_startup | 3 runs | 10 373, 21 s | 10 353, 22 s | 10 323, 18 s | 10 354, 18 s |
+| pwm_logic | 2 us | 21 383, 20 s | 21 127, 18 s | 20 910, 22 s | 21 375, 21 s |
 
-Each cell gives the time points ("No. of Data Rows" of the run log) and the run seconds, from the start of the deck to the end of its log. The run logs carry no CPU time of their own, and with twelve simulations on eight cores the run seconds are about 1.5 to 2 times the CPU seconds of an idle run (load_30ma at tt took 542 CPU seconds alone with six other runs, `doc/attempts/ci_budget.md`). The 30-sample mismatch benches at tt wrote 72 000 (ea_offset), 60 030 (sense_match), 50 872 (peak_trip_match), 190 440 (zcd_trip_match) and 99 108 (vco_clamp_match) time points, and the three faults 227 274.
+Each cell gives the time points ("No. of Data Rows" of the run logs, and for the model bench the rows that its characterisation decks record) and the run seconds, from the start of the deck to the end of its log, with eight simulations sharing the eight cores. The run logs carry no CPU time of their own. The model bench's characterisation decks recorded 145.5 CPU seconds at tt (foldback 56.6, vco_table 28.2, timing 27.6, supply 25.1, zero_current 3.7, gate_charge 2.9, switch 1.4). The 30-sample mismatch benches at tt wrote 72 000 (ea_offset), 60 030 (sense_match), 50 872 (peak_trip_match), 190 440 (zcd_trip_match) and 99 100 (vco_clamp_match) time points.
+
+## Model
+
+`model/appvane.sv` is a real-number SystemVerilog model of the converter and its board, described in the Real-number model note (`doc/model.md`). At each corner the model bench characterises the blocks through the sign-off's own netlists (switch resistances, gate charge, switching energy, the VCO and threshold table, the foldback, the comparator delays and offsets, and the controller current), runs the model at 30 and 1 mA in Icarus and in Verilator, and runs the transistors at 30 mA itself. In the sign-off run of commit 5e3f111:
+
+| Model bench | tt | ss_cold | ss_hot | ff_hot | Row |
+|---|---|---|---|---|---|
+| Efficiency at 30 mA, model (%) | 91.37 | 92.36 | 91.02 | 89.38 | |
+| Efficiency at 30 mA, transistors (%) | 91.86 | 92.04 | 90.54 | 89.37 | |
+| model_agreement (points) | 0.49 | 0.31 | 0.48 | 0.01 | 3 max, met |
+| model_efficiency_1ma (%) | 78.65 | 84.60 | 81.17 | 72.13 | 70 min at tt, met |
+| model_simulator_mismatches | 0 | 0 | 0 | 0 | 0, met |
+| model_testbench_failures | 0 | 0 | 0 | 0 | 0, met |
+
+`make sweep` and `make transients` run the model over 0.1 to 100 mA and through 1.2 ms start-up, load-step and line-step records at every corner, and `make datasheet` writes `doc/datasheet.md` from the sign-off run and those records.
 
 ## Using it
 

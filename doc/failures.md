@@ -105,5 +105,5 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 - **Icarus 12 could not build the model.** break, return from a task and a whole-array initial value are Icarus 13 only. They are rewritten, so Debian's Icarus 12 builds the same model as the image's Icarus 13.
 - **Model 2.3 points above the transistors at 30 mA.** With conduction, gate charge and the controller current alone, the model read 94.11 % at tt against 91.86 %. The transistor stage (load_30ma of the sign-off run) loses 2.44 mW between pvin and sw, against 1.40 mW of conduction and gate charge in the model, so about 0.55 nJ a cycle went in switching. The gate-charge deck now also measures the stage's loss in its DCM cycle, and what is left after both switches' conduction is the switching energy e_switch that the model draws at each turn-on (720 pJ at tt). The model then read 90.83 % at tt.
 - **Body diode counted twice.** The first switching energy held the dead-time diode loss, which the model also runs in its own dead time (760 pJ at ss_hot, 0.65 mW of diode loss on top). The deck now integrates the diode's share and the characterisation takes it out (497 pJ at ss_hot).
-- **Model start-up two to three times slower than the transistors.** The first model took the foldback as a logistic of 50 mV width about the hold level, taking up to 90 % of the clamp. Its output was at 0.31 V at tt 140 us after en, against 0.72 V in startup_en. The foldback pair has a wide linear range, so the cell folds the frequency back nearly in proportion to vout (83 kHz at 0 V, 0.27, 0.77, 1.30 and 1.73 MHz at 0.15, 0.4, 0.65 and 0.9 V at tt). A foldback deck now reads the frequency at those five levels, and the model interpolates them. The model then gave 0.38 V at 100 us, 0.54 V at 132.5 us and 0.75 V at 150 us after en at tt, against 0.37, 0.51 and 0.72 V in startup_en at 100, 132.6 and 148 us.
+- **Model start-up two to three times slower than the transistors.** The first model took the foldback as a logistic of 50 mV width about the hold level, taking up to 90 % of the clamp. Its output was at 0.31 V at tt 140 us after en, against 0.72 V 148 us after en in startup_en. The foldback pair has a wide linear range, so the cell folds the frequency back nearly in proportion to vout (83 kHz at 0 V, 0.27, 0.77, 1.30 and 1.73 MHz at 0.15, 0.4, 0.65 and 0.9 V at tt). A foldback deck now reads the frequency at those five levels, and the model interpolates them. The model then gave 0.372, 0.513 and 0.720 V at 98, 130.6 and 148 us after en at tt (make transients on the clean clone of commit 5e3f111), against 0.37, 0.513 and 0.719 V in startup_en.
 - **Planted fault stopped the characterisation.** The first quiescent-mirror fault widened the peak comparator's nb reference tenfold. The comparator then never reached its static trip on the timing deck's slow ramp, and the bench failed with no figure, so the fault would have been caught by the bench's failure and not by the model's efficiency. The fault is now a slip in the bias cell's ib_zc output, which raises the zero-current comparator's current and leaves every deck running (controller current 217 uA at idle and model efficiency 59.5 % at 1 mA, tt, in a signoff sim of a patched copy).

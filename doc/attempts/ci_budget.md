@@ -108,3 +108,16 @@ The `.ci/run` of commit f78365e, on a clean clone with an empty HOME, exited 0 a
 | bond-wire pins in every converter deck | +1 to +3 % a run |
 
 The load-step record ends 24 us after the step because every corner recovered within 14.6 us in the runs of this round; a recovery beyond 20 us reads as a miss, which is stricter than the row's 30 us.
+
+## Sign-off run with the model bench
+
+The `.ci/run` of commit 5e3f111, on a clean clone with an empty HOME and an otherwise idle machine after its first two minutes, exited 0 after 58 min 26 s and 383 CPU minutes. The model bench ran at every corner and again at tt for the quiescent-mirror fault.
+
+| Part of the model bench at tt | Cost |
+|---|---|
+| Characterisation, seven decks | 145.5 CPU seconds, 45 826 time points (foldback 56.6 s, vco_table 28.2 s, timing 27.6 s, supply 25.1 s) |
+| Model in Icarus and Verilator, build and runs | Verilator build 14.8 s and Icarus bench run 4.0 s, timed alone on a hand-written parameter set; the Verilator run takes well under a second |
+| Transistors at 30 mA, 9 us from the steady state | about 38 000 time points |
+| Whole bench, run seconds with eight simulations on eight cores | 592 s |
+
+The transistor run at 30 mA is 9 us long against load_30ma's 14 us, and its efficiency came within 0.001 point of load_30ma's at tt (91.8592 against 91.8601 %), so its window is not the lever. The lever named in the design review, the model bench taking over load_30ma's run, is closed by the locked rows: regulates, regulates_typical and efficiency_30ma name load_30ma's figures, and benches share no results. The remaining levers are in the circuits and decks: the 1 nH pins still ring at every edge, and the foldback deck reads its 0 V level over 25 us.
