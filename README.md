@@ -175,6 +175,6 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | measure/ | Python measurements called by the benches' post step (efficiency, frequency, ripple, step response, loop gain, start-up) |
 | model/ | The real-number SystemVerilog model and its testbench, the characterisation decks and scripts, the model bench and the long records on the model |
 | layout/ | KLayout Python scripts of the power-stage core: the drawing, the extraction and the snapshot in `doc/power_core_layout.png` |
-| tests/ | pytest tests of the measurements on synthetic waveforms (`tests/cases/`) and the planted fault patches (`tests/faults/`) |
+| tests/ | pytest tests of the measurements on synthetic waveforms (`tests/cases/`) and of the model's testbench on a hand-written parameter set, and the planted fault patches (`tests/faults/`) |
 | signoff/ | The models configuration, the power core's analog configuration, the locked limits and the pending list |
-| doc/ | Design review table, design failures, the recorded attempts, the corner crossings and the long runs |
+| doc/ | Design review table, design failures, the recorded attempts, the corner crossings, the long runs, the real-number model note and the datasheet (`doc/datasheet.md`, written by `doc/datasheet.py`) |
