@@ -27,7 +27,7 @@ Controller:
 - **Peak threshold.** A table ith(VE) from the characterisation, read 30 ns into the on-time, so it holds the floor, the spill gain above the clamp and the spill limit, less the slope compensation (slope times the on-time beyond 30 ns). During the hold the threshold is the floor.
 - **Peak comparator.** The high side turns off t_peak after the inductor current crosses the threshold, but not before t_min_on after it turned on (blanking, comparator and driver).
 - **Zero-current comparator.** The low side turns off t_zcd after the current falls to i_zcd. What is left runs in the body diode until it reaches zero.
-- **Losses and meters.** Gate charge q_gate is drawn from pvin at each high-side turn-on, with the switching energy e_switch (the power stage's loss in a DCM cycle beyond the conduction of both switches). The controller draws iq_idle from avin, and q_cycle from avin at each VCO trip. The meters integrate pvin and avin power into input_energy and vout times the inductor current into output_energy, the same definition as the transistor benches' efficiency.
+- **Losses and meters.** Gate charge q_gate is drawn from pvin at each high-side turn-on, with the switching energy e_switch (the power stage's loss in a DCM cycle beyond the conduction of both switches and the body diode's share). The controller draws iq_idle from avin, and q_cycle from avin at each VCO trip. The meters integrate pvin and avin power into input_energy and vout times the inductor current into output_energy, the same definition as the transistor benches' efficiency.
 
 ## Parameters
 
@@ -84,6 +84,7 @@ At 1 mA the controller's current is three quarters of the loss, so the model's l
 - The switching energy is read at one DCM pulse of about 120 mA (70 mA at 2.2 V) and drawn at every turn-on, so it does not grow with the peak current at heavy load.
 - q_cycle is read over the first VCO period after the output steps below regulation, while VE is still rising. It holds bias that the VCO and peak_comp draw as VE rises, so the model's controller draws more at the clamp than the transistors (0.65 mW against 0.43 mW at 30 mA and tt, the avin power of load_30ma in the sign-off run of commit f78365e).
 - The threshold table is read as vco_peak reads the floor (85.5 mA at tt), while the comparator's slow-ramp trip is about 10 mA lower (75.6 mA at tt), and t_peak runs from the slow-ramp trip. The model's turn-off therefore comes a little late. Its peak at 30 mA was 101.4 mA at tt against 102.4 mA on transistors.
+- The body diode's share is taken out of the switching energy (122 pJ at tt, 215 pJ at ss_cold, 264 pJ at ss_hot and 123 pJ at ff_hot), and the model puts it back through its own dead time. At tt and ff_hot the switch deck finds no time on the diode, so there the model leaves that share out, about 0.23 mW at 30 mA and tt.
 - Every parameter is read at the corner's supply. The line step from 2.2 to 3.3 V keeps the switch resistance, gate charge and delays of that supply.
 - The load is a current sink, except in the start-up, where it is a resistor as in startup_en.
 
