@@ -26,7 +26,7 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 - **Timestep too small at bat in vco_peak.** A 50 ns step of VE from 0 V to 2.88 V in the 50 ns-step idle run stopped at tt, and a 1 us ramp still stopped at ff_hot, both near 131 us. The top of VE is now measured at the end of the third run, which uses a 5 ns maximum step, and the idle run holds VE at 0 V.
 - **Start-up step at the release of the spill cut.** With VE at its rail during the cut, the whole spill of a railed VE reached the threshold in one step when the cut opened (418 mA at tt). VE is now held at a replica of the VE-to-current device while the spill is cut, and the spill is limited. The amplifier is still saturated when the hold opens, and its 4.5 uA through Rz takes VE to its top at once, so the first pulses run at the spill limit and above it (280.6 mA at 43.6 us at tt, 37 mA over the 243 mA limit, and 337.3 mA at 54.8 us at ff_hot, 72 mA over its 265 mA limit, in an 80 us scratch copy of startup_en). At ff_hot VE stays at its rail for about 16 us after the release. The threshold does not yet follow the soft start, and the excess over the limit has not been traced.
 
-- **Frequency above the clamp at the top of VE.** The model's characterisation reads the VCO at ten VE levels up to the error amplifier's top. Above the spill limit the frequency leaves its clamp: 2.23 MHz at 2.37 V, 3.00 MHz at 2.63 V and 4.16 MHz at 2.88 V at tt (3.92 MHz at ff_hot). vco_peak reads the clamp at 1.8 V only, so no row sees it. Open (signoff/pending, vco_above_clamp).
+- **Frequency above the clamp at the top of VE.** The model's characterisation reads the VCO at ten VE levels up to the error amplifier's top. Above the spill limit the frequency leaves its clamp: 2.23 MHz at 2.37 V, 3.00 MHz at 2.63 V and 4.16 MHz at 2.88 V at tt (3.92 MHz at ff_hot). vco_peak reads the clamp at 1.8 V only, so no row sees it. An operating point of bias and vco at tt with VE from a source (scratch deck, not in the repository) shows the cause: the spill diode pulls x down to 1.19 V at VE = 2.88 V while the charging branch's node z sits at 1.48 V, so both VE-to-current devices run in triode at different drain voltages, and the spill copy that cancels the excess in the charging branch falls short of it. Cascoding both devices, or holding VE under about 2.1 V where the spill limit already tops the threshold, would keep the clamp. Open (signoff/pending, vco_above_clamp).
 - **Start-up peak of 321 to 329 mA with the soft start tied.** With VE held at the handover and the soft start tied to the divided output during the hold, VE stayed near 1.1 to 1.4 V after the release, but the inductor still peaked at 328.7 mA at tt and 321.1 mA at ff_hot (80 us runs), in the first cycles after the release. The foldback ended at vout of 0.35 to 0.45 V, where a pulse of the minimum on-time (blanking and comparator delay, about 70 ns) at the 2 MHz clamp adds more current than the off-time removes, so the current ratcheted. The foldback reference is now at 10/12 of the trip level, about 0.5 V.
 - **Start-up too slow with the foldback at 0.5 V.** With the foldback reference at about 0.5 V, the peak fell to 121 to 289 mA, but the output climbed only 3 to 4 mV a microsecond during the hold and was still at 0.49 to 0.87 V at 150 us (startup_en at every corner). The foldback pair's wide linear range lowers the frequency at every low output, not only near the reference. Open, with the three attempts recorded.
 
