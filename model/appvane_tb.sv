@@ -96,7 +96,8 @@ module appvane_tb;
   // STEADY LOAD
   // The window runs over whole switching cycles, from one high-side turn-on to another, with
   // at least `pulses` cycles and `least` seconds. Drift compares the mean output over the last
-  // and first third of the window, as the transistor benches do.
+  // and first third of a second span as long as the window, run right after it, because the
+  // window's length is known only once it ends.
   task automatic steady(input real amps, input real settle, input int pulses, input real least,
                         output real efficiency, output real fsw, output real v_mean,
                         output real peak, output real drift, output real iq);
@@ -134,7 +135,7 @@ module appvane_tb;
     peak = peak_il;
     iq = dut.iq_idle + dut.q_cycle * fsw;
 
-    // drift over the last third of the window, against the first, by a second pass
+    // drift over a second span of the window's length, last third against first
     third = (t1 - t0) / 3.0;
     sum_vout = 0.0;
     sum_time = 0.0;
