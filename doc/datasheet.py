@@ -39,6 +39,10 @@ TRANSIENTS = {
 }
 
 CONVERTER_VIEW = "schematic, power core extracted"
+# Words printed beside a row's description, where the figure is not the whole of what the row names
+FIGURE_NOTES = {
+    "iq_controller": "the figure is the avin pin alone, without peak_comp's input-stage current from pvin",
+}
 VERDICTS = {"PASS": "PASS (every check passed)",
             "OPEN": "OPEN (every check that failed is on the pending list)",
             "FAIL": "FAIL (a check failed that is not on the pending list)"}
@@ -276,9 +280,10 @@ def status_text(row, run, pending):
 
 
 def row_view(row, run):
-    bench = row["figure"].split(".")[0]
+    bench, figure = row["figure"].split(".", 1)
     if bench == "model":
-        return "model"
+        # the model bench also runs the converter's transistors at 30 mA
+        return CONVERTER_VIEW if figure.startswith("transistor_") else "model"
     view = run.bench_view(bench)
     measured = run.values.get(row["name"])
     if view is None and measured:
@@ -300,7 +305,7 @@ def characteristics(rows, runs, pending):
             low, typical, high, where = statistics(row, measured, notes)
         status = status_text(row, run, pending) if run else "not measured"
         view = row_view(row, run) if run else ("extracted layout" if row["config"] == CORE_CONFIG else "")
-        about = row.get("about", "").replace("|", "/")
+        about = "; ".join(filter(None, [row.get("about", ""), FIGURE_NOTES.get(row["name"])])).replace("|", "/")
         lines.append(f"| {row['name']} | {about} | {limit_text(row)} | {low} | {typical} | {high} | "
                      f"{row.get('unit', '')} | {where} | {view} | {status} |")
     return lines, notes

@@ -206,7 +206,7 @@ The netlists and the sign-off run of the corners issue were read again for cases
      - The sign-off took 272 CPU minutes, which a 2-core machine can't finish within CI's 120 minutes, and the pins were lossless inductors.
      - Serious
      - Each pin is a gold bond wire with its DC resistance and skin-effect sections, the load step starts at 9.5 us and its record ends 24 us after the step, and the bench cost is recorded in the README.
-     - The CI run in the README and Attempts at the sign-off budget. Open (pending). The bond wires added 1 to 3 % of time points, because the pvin ring already died within 4 ns. With the model bench the CI run of commit 5e3f111 took 58 min 26 s and 383 CPU minutes. The model bench cannot take over load_30ma's run, because the locked rows name load_30ma's figures and benches share no results.
+     - The CI run in the README and Attempts at the sign-off budget. Open (pending). The bond wires added 1 to 3 % of time points, because the pvin ring already died within 4 ns. With the model bench the CI run of commit 5e3f111 took 58 min 26 s and 383 CPU minutes. The locked 30 mA rows now read the model bench's transistor run, but load_30ma still runs for drift_30ma, gate_voltage_30ma and the zcd_comp and driver cells.
    * - R31
      - The extracted core was simulated with pre_layout=0 and the schematic core with pre_layout=1, so the two views differed in device capacitance as well as in wiring, and the README did not say which view signs off.
      - Minor
@@ -222,3 +222,8 @@ The netlists and the sign-off run of the corners issue were read again for cases
      - Minor
      - make sim and make test build the layout and build/venv themselves, and the benches' post steps use that interpreter.
      - .ci/run calls make test on a clean clone. Met.
+   * - D1
+     - The port tables gave avin's current as the quiescent current, but peak_comp's input stage also draws from pvin.
+     - Minor
+     - avin described as a supply; the iq_controller figure marked as the avin pin alone.
+     - README and datasheet. Met.

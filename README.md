@@ -23,7 +23,7 @@ Appvane is a 1.2 V synchronous buck converter IP on IHP SG13G2 for a wearable he
 | Port | Direction | Description |
 |---|---|---|
 | pvin | supply | Power input of drivers and switches, 2.2 to 3.3 V |
-| avin | supply | Controller supply, tied to pvin on the board; its current is the quiescent current |
+| avin | supply | Controller supply, tied to pvin on the board |
 | pgnd, agnd | ground | Power and analog grounds, one substrate |
 | sw | output | Switching node to the inductor |
 | vout | input | Output sense for the on-chip divider |
@@ -49,7 +49,7 @@ Every block is simulated from its schematic except power_core, which is simulate
 | vout_2ma (V) | 1.164 to 1.236 | 1.2020 | 1.2008 | 1.2013 | 1.2026 | met |
 | ripple_2ma (mV) | 25 max | 3.85 | 3.79 | 3.72 | 3.51 | met |
 | fsw_2ma (kHz) | 500 max | 123.3 | 118.4 | 117.7 | 153.9 | met |
-| iq_controller at 2 mA (uA) | 130 max | 78.1 |  |  |  | met (row at tt) |
+| iq_controller at 2 mA (uA) | 130 max | 78.1 |  |  |  | met (row at tt); the avin pin alone, without peak_comp's input-stage current from pvin |
 | period_spread_2ma (%) | 20 max | 1.9 | 0.6 | 0.7 | 4.6 | met |
 | peak_2ma (mA) | 70 to 109 | 102.1 | 91.8 | 91.1 | 94.0 | met |
 | vout_50ma (V) | 1.164 to 1.236 | 1.2013 | 1.2002 | 1.2003 | 1.2024 | met |

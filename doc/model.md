@@ -85,6 +85,7 @@ At 1 mA the controller's current is three quarters of the loss, so the model's l
 - q_cycle is read over the first VCO period after the output steps below regulation, while VE is still rising. It holds bias that the VCO and peak_comp draw as VE rises, so the model's controller draws more at the clamp than the transistors (0.65 mW against 0.43 mW at 30 mA and tt, the avin power of load_30ma in the sign-off run of commit f78365e).
 - The threshold table is read as vco_peak reads the floor (85.5 mA at tt), while the comparator's slow-ramp trip is about 10 mA lower (75.6 mA at tt), and t_peak runs from the slow-ramp trip. The model's turn-off therefore comes a little late. Its peak at 30 mA was 101.4 mA at tt against 102.4 mA on transistors.
 - The body diode's share is taken out of the switching energy (122 pJ at tt, 215 pJ at ss_cold, 264 pJ at ss_hot and 123 pJ at ff_hot), and the model puts it back through its own dead time. At tt and ff_hot the switch deck finds no time on the diode, so there the model leaves that share out, about 0.23 mW at 30 mA and tt.
+- iq_idle and q_cycle are read at the avin pin alone (supply deck). peak_comp also draws its input-stage current from pvin while the high side is off, and the model leaves that current out.
 - Every parameter is read at the corner's supply. The line step from 2.2 to 3.3 V keeps the switch resistance, gate charge and delays of that supply.
 - The load is a current sink, except in the start-up, where it is a resistor as in startup_en.
 

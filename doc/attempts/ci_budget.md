@@ -120,4 +120,4 @@ The `.ci/run` of commit 5e3f111, on a clean clone with an empty HOME and an othe
 | Transistors at 30 mA, 9 us from the steady state | about 38 000 time points |
 | Whole bench, run seconds with eight simulations on eight cores | 592 s |
 
-The transistor run at 30 mA is 9 us long against load_30ma's 14 us, and its efficiency came within 0.001 point of load_30ma's at tt (91.8592 against 91.8601 %), so its window is not the lever. The lever named in the design review, the model bench taking over load_30ma's run, is closed by the locked rows: regulates, regulates_typical and efficiency_30ma name load_30ma's figures, and benches share no results. The remaining levers are in the circuits and decks: the 1 nH pins still ring at every edge, and the foldback deck reads its 0 V level over 25 us.
+The transistor run at 30 mA is 9 us long against load_30ma's 14 us, and its efficiency came within 0.001 point of load_30ma's at tt (91.8592 against 91.8601 %), so its window is not the lever. The lever named in the design review, the model bench taking over load_30ma's run, is closed by the locked rows: regulates, regulates_typical and efficiency_30ma name load_30ma's figures, and benches share no results. The lock has since moved those three rows to the model bench's transistor run, so the lever is open once drift_30ma, gate_voltage_30ma and the zcd_comp and driver cells are judged on that run too. The remaining levers are in the circuits and decks: the 1 nH pins still ring at every edge, and the foldback deck reads its 0 V level over 25 us.
