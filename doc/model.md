@@ -76,7 +76,7 @@ Sign-off run of commit 5e3f111 (`.ci/run` on a clean clone), model against the t
 | Controller loss at 1 mA, model (mW) | 0.231 | 0.120 | 0.157 | 0.335 |
 | simulator_mismatches, testbench_failures | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
-At 1 mA the controller's current is three quarters of the loss, so the model's light-load efficiency follows iq_idle. The planted quiescent-mirror fault raises it to 217 uA at tt (a `signoff sim` of a patched copy of commit a7afa57), and in the sign-off run the model read 59.51 % at 1 mA with the fault, so the fault was caught by model_efficiency_1ma.
+At 1 mA the controller's current is three quarters of the loss, so the model's light-load efficiency follows iq_idle. The planted quiescent-mirror fault raises it to 217 uA at tt (a `signoff sim` of a patched copy of commit a7afa57), and in the sign-off run of commit 5e3f111 the model read 59.51 % at 1 mA with the fault, so the fault was caught by model_efficiency_1ma.
 
 ## What the model leaves out
 

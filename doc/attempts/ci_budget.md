@@ -121,3 +121,7 @@ The `.ci/run` of commit 5e3f111, on a clean clone with an empty HOME and an othe
 | Whole bench, run seconds with eight simulations on eight cores | 592 s |
 
 The transistor run at 30 mA is 9 us long against load_30ma's 14 us, and its efficiency came within 0.001 point of load_30ma's at tt (91.8592 against 91.8601 %), so its window is not the lever. The lever named in the design review, the model bench taking over load_30ma's run, is closed by the locked rows: regulates, regulates_typical and efficiency_30ma name load_30ma's figures, and benches share no results. The lock has since moved those three rows to the model bench's transistor run, so the lever is open once drift_30ma, gate_voltage_30ma and the zcd_comp and driver cells are judged on that run too. The remaining levers are in the circuits and decks: the 1 nH pins still ring at every edge, and the foldback deck reads its 0 V level over 25 us.
+
+## Sign-off run with the 30 mA rows on the model bench
+
+The `.ci/run` of commit 8846b06, on a clean clone with an empty HOME and an otherwise idle 8-core machine, exited 0 after 94 min 57 s and 636 CPU minutes (`/usr/bin/time` over the whole run). Its cells, benches and model are those of commit 5e3f111; only the locked limits changed, so that regulates, regulates_typical and efficiency_30ma read the model bench's transistor run, while load_30ma still runs for drift_30ma, gate_voltage_30ma and the zcd_comp and driver cells. No bench was removed, so the work is the same as in the run of 5e3f111, and the machine was slower: load_30ma at tt wrote 54 113 time points in 1220 s against 54 090 in 774 s, and the characterisation decks recorded 255.6 CPU seconds at tt against 145.5. The README gives each bench's time points and run seconds from this run.
