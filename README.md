@@ -38,7 +38,7 @@ The IP has no synthesised logic, so it has no synthesis, place-and-route or timi
 
 ## Results
 
-Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only, pre_layout=0). The figures come from the sign-off run of `signoff/appvane.toml` by the `.ci/run` of commit 8846b06, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list, 47 of 50 rows met) for the models configuration and SIGNOFF PASS for the power core. Its cells, benches and model are those of the run of commit 5e3f111. As the locked limits now name them, regulates, regulates_typical and efficiency_30ma read the model bench's transistor run at 30 mA (9 us, measured from 3 us), while the 30 mA drift and gate-voltage rows read load_30ma (14 us, measured from 4 us). On this machine ngspice wrote a few time points more or fewer than in the run of 5e3f111 (44 937 against 44 944 in load_2ma at tt), and the model's characterisation moved with them (model_agreement 0.4967 against 0.4906 points at tt, model_efficiency_1ma 81.18 against 81.17 % at ss_hot); the other rows moved by no more than a unit in their fourth digit (zcd_trip_current at tt: 0.4533 against 0.4479 mA). The datasheet (`doc/datasheet.md`, generated from the same run) gives every row with its minimum, typical and maximum. Each package pin (pvin, pgnd, sw) is a 1 nH gold bond wire with its DC resistance and skin effect (`benches/board.inc`). Rows not met are in `signoff/pending` with their figures and reasons.
+Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only, pre_layout=0). The figures come from the sign-off run of `signoff/appvane.toml` by the `.ci/run` of commit 8846b06, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list, 47 of 50 rows met) for the models configuration and SIGNOFF PASS for the power core. Its cells, benches and model are those of the run of commit 5e3f111. As the locked limits now name them, regulates, regulates_typical and efficiency_30ma read the model bench's transistor run at 30 mA (9 us, measured from 3 us), while the 30 mA drift and gate-voltage rows read load_30ma (14 us, measured from 4 us). On this machine ngspice wrote a few time points more or fewer than in the run of 5e3f111 (44 937 against 44 944 in load_2ma at tt), and the model's characterisation moved with them (model_agreement 0.4967 against 0.4906 points at tt, model_efficiency_1ma 81.18 against 81.17 % at ss_hot); the rows whose bench did not change moved by about 0.01 of their unit or less, the most in zcd_trip_current at tt (0.4533 against 0.4479 mA). The datasheet (`doc/datasheet.md`, generated from the same run) gives every row with its minimum, typical and maximum. Each package pin (pvin, pgnd, sw) is a 1 nH gold bond wire with its DC resistance and skin effect (`benches/board.inc`). Rows not met are in `signoff/pending` with their figures and reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
