@@ -26,8 +26,10 @@ $(PYTHON):
 	/usr/bin/python3 -m venv $(VENV)
 	PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install -q numpy scipy matplotlib pytest
 
-# Power-stage core: GDS from the kit's PCells, then the merged extraction that the converter simulates
+# Power-stage core: GDS from the kit's PCells, then the merged extraction that the converter simulates.
+# TM2.bR is checked here because the sign-off's drc does not report it (signoff/pending, tm2_wide_space).
 layout: $(CORE)
+	klayout -b -r layout/tm2_wide_space.drc -rd input=build/layout/power_core.gds
 
 $(CORE): layout/power_core.py layout/extract.py
 	klayout -zz -r layout/power_core.py

@@ -46,7 +46,7 @@ The plan was reviewed by reading and hand calculation before any circuit existed
      - At the floor the sense signal is about 32 mV, so comparator offset and metal resistance in the sense path decide the trip current.
      - Serious
      - Common-gate comparator inputs of 40/4 um (about 2.4 mV at 3 sigma from the kit coefficients). Kelvin taps and the layout resistance estimate wait for the layout.
-     - sense_match and peak_trip_match (30 samples each). Sense ratio -3.6 to 3.8 % and trip current 66.9 to 85.2 mA at 3 sigma (both met). The layout script reports 20 mOhm in pvin, 23 mOhm in sw and 3.5 Ohm in the sense path.
+     - sense_match and peak_trip_match (30 samples each). Sense ratio -3.6 to 3.8 % and trip current 66.9 to 85.2 mA at 3 sigma (both met). The layout script reports 21 mOhm in pvin, 24 mOhm in sw and 3.5 Ohm in the sense path.
    * - R8
      - One 150 us converter transient may take 9 minutes, and CI may miss 30 minutes.
      - Serious
@@ -227,3 +227,8 @@ The netlists and the sign-off run of the corners issue were read again for cases
      - Minor
      - avin described as a supply; the iq_controller figure marked as the avin pin alone.
      - README and datasheet. Met.
+   * - D2
+     - The TopMetal2 stripes of the power core were 6.27 um wide and 2.2 um apart, against 5 um beside a line wider than 5 um (TM2.bR), and the sign-off's drc did not report it.
+     - Minor
+     - Nineteen stripes 4.67 um wide and 2.0 um apart.
+     - layout/tm2_wide_space.drc in make layout, without shielding, finds no pair. Met; the tool gap stays in pending (tm2_wide_space).

@@ -33,7 +33,8 @@ P_TAPS, N_TAPS = (1, 4, 7, 10), (1,)         # well ties above these rows keep e
 ROW_GAP, TAP_GAP, KELVIN_GAP = 1.4, 3.4, 5.4
 CLEAR = 2.5                                  # array to guard ring
 M3_WIDTH, M3_PITCH = 2.0, 2.5
-TM1_BARS_P, TM1_BARS_N, TM2_STRIPES, TM_SPACE = 14, 6, 15, 2.2
+TM1_BARS_P, TM1_BARS_N, TM_SPACE = 14, 6, 2.2
+TM2_STRIPES, TM2_WIDTH, TM2_SPACE = 19, 4.67, 2.0  # no wider than 5 um, so the kit's 2 um space holds (TM2.b, TM2.bR)
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -265,9 +266,10 @@ side = "p"
 tm1 = bars(P_BASE, P_TOP, TM1_BARS_P, "pvin")
 side = "n"
 tm1 += bars(N_BASE, N_TOP, TM1_BARS_N, "pgnd")
-tm2_width = (WIDTH - (TM2_STRIPES - 1) * TM_SPACE) / TM2_STRIPES
+tm2_width = TM2_WIDTH
+tm2_left = (WIDTH - TM2_STRIPES * TM2_WIDTH - (TM2_STRIPES - 1) * TM2_SPACE) / 2
 for index in range(TM2_STRIPES):
-    x1 = index * (tm2_width + TM_SPACE)
+    x1 = tm2_left + index * (tm2_width + TM2_SPACE)
     x2 = x1 + tm2_width
     if index % 2:
         rect(TM2, x1, N_BASE, x2, P_TOP)
@@ -282,7 +284,7 @@ rect(TM2, 0, P_TOP + 3.0, WIDTH, P_TOP + 9.0)
 rect(TM2, 0, N_BASE - 9.0, WIDTH, N_BASE - 3.0)
 label(TM2, "pvin", WIDTH / 2, P_TOP + 6.0)
 label(TM2, "pgnd", WIDTH / 2, N_BASE - 6.0)
-label(TM2, "sw", TM2_STRIPES // 2 * (tm2_width + TM_SPACE) + tm2_width / 2, (N_TOP + P_BASE) / 2)
+label(TM2, "sw", tm2_left + TM2_STRIPES // 2 * (tm2_width + TM2_SPACE) + tm2_width / 2, (N_TOP + P_BASE) / 2)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
@@ -304,7 +306,7 @@ p_fingers = P_ROWS * P_PER_ROW
 switch = {}
 for net, lead in (("pvin", 3.0), ("sw", (P_BASE - N_TOP) / 2)):
     tm2_count = (TM2_STRIPES + (net == "pvin")) // 2
-    tm2_feed = 2 * (tm2_width + TM_SPACE)
+    tm2_feed = 2 * (tm2_width + TM2_SPACE)
     bar_feed = 2 * (tm1_height + TM_SPACE)
     m3_count = sum(1 for *_, kind in STRIPES if (kind == "sw") == (net == "sw"))
     switch[net] = sum([

@@ -94,7 +94,7 @@ The SFM-to-PWM handover shows in the switching frequency: 118 to 154 kHz at 2 mA
 
 The phase margin at 50 mA reads 64.8 to 69.7 degrees with the crossover at 112 to 131 kHz, with tones on odd multiples of 62.5 kHz (62.5, 187.5, 312.5 and 437.5 kHz), so second-order products of the tones fall between them. The margin is interpolated between tones three times apart, which the measure's tests put within about 1.4 degrees on known loops. At 5 mA and tt the margin is 74.9 degrees at 26.9 kHz, but the half-amplitude runs in Long runs show that figure moving with the tone amplitude, so it stands as an estimate in `signoff/pending`.
 
-The power core in its own configuration (`signoff/power_core.toml`) passes: no DRC error, an LVS match, the sense ratio on the extracted core at every corner, and the broken sense-finger gate contact caught by LVS. The core measures 132.8 by 174.0 um. Its extraction adds 4.4 pF on sw (2.7 pF of it to pvin), 1.4 pF on gp, 0.67 pF on gn and 49 fF on sns.
+The power core in its own configuration (`signoff/power_core.toml`) passes: no DRC error, an LVS match, the sense ratio on the extracted core at every corner, and the broken sense-finger gate contact caught by LVS. Beside the sign-off's drc, `make layout` checks the kit's TM2.bR rule (5 um beside a TopMetal2 line wider than 5 um over more than 50 um) without KLayout's shielding, because the kit's deck as the sign-off runs it found no pair on an earlier drawing that broke it (`signoff/pending`, tm2_wide_space). The TopMetal2 stripes are 4.67 um wide and 2.0 um apart. The core measures 132.8 by 174.0 um. Its extraction adds 4.4 pF on sw (2.7 pF of it to pvin), 1.4 pF on gp, 0.67 pF on gn and 49 fF on sns.
 
 The sign-off simulates the extracted core with the kit's pre_layout=0. The kit's hv MOS cards add, with pre_layout=1 (their default), an estimate of the overlap and gate-to-contact fringe capacitance that a layout brings (the hv PMOS overlap length rises from about 11 to 35 nm). The extraction already carries the wiring and contact capacitance, so pre_layout=1 on the extracted netlist counts that capacitance twice. We ran load_30ma once at tt each way on the cells of commit e857dcf (`signoff sim`, the merged extraction copied with pre_layout=1 for the second run):
 
@@ -156,7 +156,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | Command | What it does |
 |---|---|
 | `make sim` | Builds `build/venv` and the extracted core if they are missing, runs load_30ma at the typical corner and writes `doc/load_30ma_tt.png` (vout, inductor current and sw) |
-| `make layout` | Draws the power-stage core from the kit's PCells into `build/layout/power_core.gds` and extracts it (Magic, capacitance only) into `build/layout/power_core.spice` |
+| `make layout` | Draws the power-stage core from the kit's PCells into `build/layout/power_core.gds`, extracts it (Magic, capacitance only) into `build/layout/power_core.spice` and checks the kit's TopMetal2 rule TM2.bR, which the sign-off's drc does not report (`layout/tm2_wide_space.drc`) |
 | `make test` | Builds `build/venv` (numpy, scipy, matplotlib, pytest) and the layout, runs the measurement tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make long` | Runs at every corner what CI holds at fewer corners, or not at all: loop_gain_5ma, ccm_100ma and startup_en (`benches/long.toml`), as recorded in `doc/long_runs.md` |
 | `make crossings` | Runs one bench a block at the five crossings of the specification ranges (`benches/crossings.toml`), as recorded in `doc/crossings.md` |
@@ -174,7 +174,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | benches/ | ngspice decks, one a figure group; `board.inc` holds the cell, input capacitor, package pins, reference and output filter shared by the converter decks |
 | measure/ | Python measurements called by the benches' post step (efficiency, frequency, ripple, step response, loop gain, start-up) |
 | model/ | The real-number SystemVerilog model and its testbench, the characterisation decks and scripts, the model bench and the long records on the model |
-| layout/ | KLayout Python scripts of the power-stage core: the drawing, the extraction and the snapshot in `doc/power_core_layout.png` |
-| tests/ | pytest tests of the measurements on synthetic waveforms (`tests/cases/`) and of the model's testbench on a hand-written parameter set, and the planted fault patches (`tests/faults/`) |
+| layout/ | KLayout scripts of the power-stage core: the drawing, the extraction, the TM2.bR check and the snapshot in `doc/power_core_layout.png` |
+| tests/ | pytest tests of the measurements on synthetic waveforms (`tests/cases/`), of the model's testbench on a hand-written parameter set and of the TM2.bR check on pairs of drawn lines, and the planted fault patches (`tests/faults/`) |
 | signoff/ | The models configuration, the power core's analog configuration, the locked limits and the pending list |
 | doc/ | Design review table, design failures, the recorded attempts, the corner crossings, the long runs, the real-number model note and the datasheet (`doc/datasheet.md`, written by `doc/datasheet.py`) |

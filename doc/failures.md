@@ -99,6 +99,10 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 - **Late trip.** zc came 25 mA late, because the first stage had too little gain and speed for an input that moves 0.14 mV/ns. The second stage now copies the reference device, the branch carries 8 uA and the anticipation offset is larger (about 23 mA).
 - **Converter stopped at ss_cold with the fast cell.** load_30ma stopped with timestep too small at 1.55 us on a comparator trip. The second stage and its feedback device formed a high-gain positive loop, which the solver entered on a 2 ns step. The feedback is removed, and a 60 uA second stage that sinks slightly more than its pull-up at the trip level wins the delay back (16.0 to 18.9 ns).
 
+## power_core
+
+- **TopMetal2 stripes too close for their width.** The fifteen TopMetal2 stripes were 6.27 um wide and 2.2 um apart, over a parallel run of about 111 um, and the kit asks for 5 um beside a TopMetal2 line wider than 5 um over a run of more than 50 um (TM2.bR), so all 14 gaps broke the rule. The sign-off's drc, which runs the kit's deck, passed the drawing: run as the deck writes it, with KLayout's default shielding, the rule finds no pair there, and run without shielding it finds all of them. The stripes are now nineteen, 4.67 um wide and 2.0 um apart (the plain TM2.b space). The layout script's resistance estimate rose from 20.0 to 21.0 mOhm in pvin and from 23.2 to 24.0 mOhm in sw; among the drawings we tried, 17 stripes 2.5 um apart or 21 stripes 2.0 um apart gave 0.2 to 1.0 mOhm more in each net, and seven 13.5 um stripes 5 um apart about the same sum (19.6 and 24.8 mOhm). The extraction went from 5967 to 6009 fF of wiring, 42 fF of it on sw. `layout/tm2_wide_space.drc` checks the rule without shielding in `make layout` (signoff/pending, tm2_wide_space).
+
 ## model
 
 - **Icarus and Verilator disagreed in the fourth digit.** The first model stepped with real-valued delays in a 1 ns time unit, and the testbench sampled on the same grid. The two simulators rounded the delays differently (78.087 against 78.116 kHz at 1 mA) and ordered same-time events differently. The solver now steps in whole picoseconds ending on odd ones, and the testbench acts on even ones, so both print the same figures to the last digit.
