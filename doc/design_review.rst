@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any circuit existed, and a second reading of the plan and the specification added three cases (S1 to S3). Each row gives the failing case, its severity, the fix that is now in the circuit, and the run that covers it. The status is that of the sign-off run named in the README results (commit 8846b06, on the cells of commit 5e3f111), on the schematic of every block with the power core extracted.
+The plan was reviewed by reading and hand calculation before any circuit existed, and a second reading of the plan and the specification added three cases (S1 to S3). Each row gives the failing case, its severity, the fix that is now in the circuit, and the run that covers it. The status is that of the sign-off run named in the README results (commit 05abe64, on the cells of commit 5e3f111 with the power core's TopMetal2 redrawn), on the schematic of every block with the power core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +206,7 @@ The netlists and the sign-off run of the corners issue were read again for cases
      - The sign-off took 272 CPU minutes, which a 2-core machine can't finish within CI's 120 minutes, and the pins were lossless inductors.
      - Serious
      - Each pin is a gold bond wire with its DC resistance and skin-effect sections, the load step starts at 9.5 us and its record ends 24 us after the step, and the bench cost is recorded in the README.
-     - The CI run in the README and Attempts at the sign-off budget. Open (pending). The bond wires added 1 to 3 % of time points, because the pvin ring already died within 4 ns. With the model bench the CI run of commit 5e3f111 took 58 min 26 s and 383 CPU minutes, and that of commit 8846b06, on the same cells and a slower machine, 94 min 57 s and 636 CPU minutes. The locked 30 mA rows now read the model bench's transistor run, but load_30ma still runs for drift_30ma, gate_voltage_30ma and the zcd_comp and driver cells.
+     - The CI run in the README and Attempts at the sign-off budget. Open (pending). The bond wires added 1 to 3 % of time points, because the pvin ring already died within 4 ns. With the model bench the CI run of commit 5e3f111 took 58 min 26 s and 383 CPU minutes, that of commit 8846b06, on the same cells and a slower machine, 94 min 57 s and 636 CPU minutes, and that of commit 05abe64, with the power core's TopMetal2 redrawn, 73 min 58 s and 488 CPU minutes. The locked 30 mA rows now read the model bench's transistor run, but load_30ma still runs for drift_30ma, gate_voltage_30ma and the zcd_comp and driver cells.
    * - R31
      - The extracted core was simulated with pre_layout=0 and the schematic core with pre_layout=1, so the two views differed in device capacitance as well as in wiring, and the README did not say which view signs off.
      - Minor

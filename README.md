@@ -38,7 +38,7 @@ The IP has no synthesised logic, so it has no synthesis, place-and-route or timi
 
 ## Results
 
-Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only, pre_layout=0). The figures come from the sign-off run of `signoff/appvane.toml` by the `.ci/run` of commit 8846b06, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list, 47 of 50 rows met) for the models configuration and SIGNOFF PASS for the power core. Its cells, benches and model are those of the run of commit 5e3f111. As the locked limits now name them, regulates, regulates_typical and efficiency_30ma read the model bench's transistor run at 30 mA (9 us, measured from 3 us), while the 30 mA drift and gate-voltage rows read load_30ma (14 us, measured from 4 us). On this machine ngspice wrote a few time points more or fewer than in the run of 5e3f111 (44 937 against 44 944 in load_2ma at tt), and the model's characterisation moved with them (model_agreement 0.4967 against 0.4906 points at tt, model_efficiency_1ma 81.18 against 81.17 % at ss_hot); the rows whose bench did not change moved by about 0.01 of their unit or less, the most in zcd_trip_current at tt (0.4533 against 0.4479 mA). The datasheet (`doc/datasheet.md`, generated from the same run) gives every row with its minimum, typical and maximum. Each package pin (pvin, pgnd, sw) is a 1 nH gold bond wire with its DC resistance and skin effect (`benches/board.inc`). Rows not met are in `signoff/pending` with their figures and reasons.
+Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only, pre_layout=0). The figures come from the sign-off run of `signoff/appvane.toml` by the `.ci/run` of commit 05abe64, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list, 47 of 50 rows met) for the models configuration and SIGNOFF PASS for the power core. Its cells, benches and model are those of the run of commit 5e3f111; only the power core's TopMetal2 stripes were redrawn (nineteen 4.67 um stripes in place of fifteen of 6.27 um, Design failures, power_core), which adds 42 fF on sw in the extraction. As the locked limits now name them, regulates, regulates_typical and efficiency_30ma read the model bench's transistor run at 30 mA (9 us, measured from 3 us), while the 30 mA drift and gate-voltage rows read load_30ma (14 us, measured from 4 us). Against the run of commit 8846b06, which had the earlier stripes, four figures of the table below moved in their last digit: peak_2ma at ss_cold (91.8 against 91.7 mA), ccm_peak_spread at ss_hot (0.17 against 0.16 %), model_agreement at tt (0.49 against 0.50 points, 0.4904 against 0.4967) and model_efficiency_1ma at tt (78.66 against 78.65 %). In the datasheet the largest moves were in the model's switching energy at tt (597.9 against 599.4 pJ) and in its start-up peak at ss_hot (176.2 against 174.1 mA, make transients). Between the runs of commits 5e3f111 and 8846b06, on identical cells, the same two figures moved by about as much (598.0 to 599.4 pJ, 175.8 to 174.1 mA), so the effect of the redrawn stripes is not told apart from the spread between runs. The datasheet (`doc/datasheet.md`, generated from the same run) gives every row with its minimum, typical and maximum. Each package pin (pvin, pgnd, sw) is a 1 nH gold bond wire with its DC resistance and skin effect (`benches/board.inc`). Rows not met are in `signoff/pending` with their figures and reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Every block is simulated from its schematic except power_core, which is simulate
 | fsw_2ma (kHz) | 500 max | 123.3 | 118.4 | 117.7 | 153.9 | met |
 | iq_controller at 2 mA (uA) | 130 max | 78.1 |  |  |  | met (row at tt); the avin pin alone, without peak_comp's input-stage current from pvin |
 | period_spread_2ma (%) | 20 max | 1.9 | 0.6 | 0.7 | 4.6 | met |
-| peak_2ma (mA) | 70 to 109 | 102.1 | 91.7 | 91.1 | 94.0 | met |
+| peak_2ma (mA) | 70 to 109 | 102.1 | 91.8 | 91.1 | 94.0 | met |
 | vout_50ma (V) | 1.164 to 1.236 | 1.2013 | 1.2002 | 1.2003 | 1.2024 | met |
 | ripple_50ma (mV) | 10 max | 2.60 | 2.32 | 2.34 | 3.13 | met |
 | fsw_50ma (MHz) | 1.7 to 2.3 | 1.925 | 1.791 | 1.769 | 1.971 | met |
@@ -62,7 +62,7 @@ Every block is simulated from its schematic except power_core, which is simulate
 | loop_phase_margin at 50 mA (deg) | 45 min | 67.2 | 64.9 | 64.8 | 69.7 | met |
 | loop_phase_margin_5ma (deg) | 45 min | 74.9 |  |  |  | met (row at tt), an estimate (pending) |
 | ccm_vout at 100 mA and 2.2 V (V) | 1.164 to 1.236 | 1.1997 |  | 1.1993 |  | met (rows at tt and ss_hot) |
-| ccm_peak_spread at 100 mA and 2.2 V (%) | 5 max | 0.37 |  | 0.16 |  | met |
+| ccm_peak_spread at 100 mA and 2.2 V (%) | 5 max | 0.37 |  | 0.17 |  | met |
 | window drift and gate voltage at 100 mA and 2.2 V (mV, V) | 3.6, 3.3 max | 0.0, 3.05 |  | -0.1, 3.07 |  | met |
 | bias_startup, fast ramp / slow ramp / en (us) | 20 max | 0.70 | 0.78 | 0.76 | 0.59 | met (worst of the three cases) |
 | bias_current (uA) | 1.4 to 3.0 | 2.07 | 1.56 | 2.00 | 2.77 | met |
@@ -85,12 +85,12 @@ Every block is simulated from its schematic except power_core, which is simulate
 | zcd_delay, block (ns) | 20 max | 17.4 | 18.9 | 16.0 | 16.4 | met |
 | pwm_logic_sequences, failures | 0 | 0 | 0 | 0 | 0 | met |
 | pwm_blanking (ns) | 40 to 60 | 49.2 | 53.9 | 52.3 | 44.8 | met |
-| model_efficiency_1ma, from the model (%) | 70 min | 78.65 |  |  |  | met (row at tt) |
-| model_agreement, efficiency at 30 mA, model against transistors (points) | 3 max | 0.50 | 0.31 | 0.48 | 0.01 | met |
+| model_efficiency_1ma, from the model (%) | 70 min | 78.66 |  |  |  | met (row at tt) |
+| model_agreement, efficiency at 30 mA, model against transistors (points) | 3 max | 0.49 | 0.31 | 0.48 | 0.01 | met |
 | model_simulator_mismatches, Icarus against Verilator | 0 | 0 | 0 | 0 | 0 | met |
 | model_testbench_failures | 0 | 0 | 0 | 0 | 0 | met |
 
-The SFM-to-PWM handover shows in the switching frequency: 118 to 154 kHz at 2 mA and 1.77 to 1.97 MHz at 50 mA, where the VCO is clamped. A pulse at the floor carries about 12 nC, so 30 mA already runs near the clamp (1.75 to 1.97 MHz). Above the clamp the threshold rises with VE until the spill limit, which tops the threshold at 212 to 265 mA over the corners, so 100 mA from 2.2 V is carried at ss_hot. With VE at its bottom and the output above the foldback level the VCO stops (idle_edges), so a load below one floor pulse per VCO period no longer pumps the output up. The planted faults set_dominant_latch, floor_mirror_slip, zcd_replica_width and quiescent_mirror are caught in this configuration, and sense_gate_contact by LVS in the power core's. quiescent_mirror raises the zero-current comparator's bias eightfold, and the model bench, which takes the controller current from its characterisation, then read 59.50 % at 1 mA at tt in the sign-off run.
+The SFM-to-PWM handover shows in the switching frequency: 118 to 154 kHz at 2 mA and 1.77 to 1.97 MHz at 50 mA, where the VCO is clamped. A pulse at the floor carries about 12 nC, so 30 mA already runs near the clamp (1.75 to 1.97 MHz). Above the clamp the threshold rises with VE until the spill limit, which tops the threshold at 212 to 265 mA over the corners, so 100 mA from 2.2 V is carried at ss_hot. With VE at its bottom and the output above the foldback level the VCO stops (idle_edges), so a load below one floor pulse per VCO period no longer pumps the output up. The planted faults set_dominant_latch, floor_mirror_slip, zcd_replica_width and quiescent_mirror are caught in this configuration, and sense_gate_contact by LVS in the power core's. quiescent_mirror raises the zero-current comparator's bias eightfold, and the model bench, which takes the controller current from its characterisation, then read 59.51 % at 1 mA at tt in the sign-off run.
 
 The phase margin at 50 mA reads 64.8 to 69.7 degrees with the crossover at 112 to 131 kHz, with tones on odd multiples of 62.5 kHz (62.5, 187.5, 312.5 and 437.5 kHz), so second-order products of the tones fall between them. The margin is interpolated between tones three times apart, which the measure's tests put within about 1.4 degrees on known loops. At 5 mA and tt the margin is 74.9 degrees at 26.9 kHz, but the half-amplitude runs in Long runs show that figure moving with the tone amplitude, so it stands as an estimate in `signoff/pending`.
 
@@ -113,37 +113,37 @@ With the doubled capacitance the high side's gate stays longer on its Miller pla
 
 The plot shows the last 4 us of load_30ma at tt, from `make sim` on a fresh clone of commit f78365e with nothing built before it (10 min 14 s, schematic with the power core extracted, the circuit of the sign-off run). The converter runs near the 2 MHz clamp (1.87 MHz) with pulses near 102 mA, and between pulses the damping switch holds sw at vout.
 
-The whole of CI (`.ci/run` on a clean clone of commit 8846b06, with an empty HOME, on an 8-core machine where nothing else ran) exited 0 after 94 min 57 s and 636 CPU minutes (user and system time of the whole run, from `/usr/bin/time`). The same cells and benches took 58 min 26 s and 383 CPU minutes in the `.ci/run` of commit 5e3f111 on another machine, and this one took about 1.6 times as long for each time point (load_30ma at tt: 54 113 points in 1220 s, against 54 090 in 774 s). The aim is 30 minutes and 200 CPU minutes with the model bench, and a 2-core machine can't finish more than about 220 CPU minutes within CI's 120 minutes, so the miss stands in `signoff/pending` (ci_budget). The model bench runs its 9 us transistor run at 30 mA and its characterisation at every corner, and again at tt for its fault, and load_30ma still runs its own 14 us at every corner. The run wrote 2.36 million time points in the rows and 0.29 million in the four faults, counted as in the table below.
+The whole of CI (`.ci/run` on a clean clone of commit 05abe64, with an empty HOME, on an 8-core machine where nothing else ran) exited 0 after 73 min 58 s and 488 CPU minutes (user and system time of the whole run, from `/usr/bin/time`). The same benches took 94 min 57 s and 636 CPU minutes in the `.ci/run` of commit 8846b06 and 58 min 26 s and 383 CPU minutes in that of commit 5e3f111, with nearly the same time points, so the cost of a time point varies between machines and sessions by up to about 1.6 times (load_30ma at tt: 54 156 points in 942 s here, 54 113 in 1220 s and 54 090 in 774 s). The aim is 30 minutes and 200 CPU minutes with the model bench, and a 2-core machine can't finish more than about 220 CPU minutes within CI's 120 minutes, so the miss stands in `signoff/pending` (ci_budget). The model bench runs its 9 us transistor run at 30 mA and its characterisation at every corner, and again at tt for its fault, and load_30ma still runs its own 14 us at every corner. The run wrote 2.36 million time points in the rows and 0.29 million in the four faults, counted as in the table below.
 
 | Bench | Converter time | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| load_2ma | 60 us | 44 937, 760 s | 43 492, 690 s | 41 891, 660 s | 48 680, 897 s |
-| load_30ma | 14 us | 54 113, 1220 s | 51 579, 1180 s | 47 106, 1060 s | 55 096, 1205 s |
-| load_50ma | 12 us | 47 189, 1080 s | 41 370, 832 s | 38 841, 803 s | 47 080, 1024 s |
-| load_step | 33.5 us | 102 638, 2111 s | 91 625, 1875 s | 85 169, 1709 s | 104 545, 2153 s |
-| loop_gain | 18 us | 69 926, 1497 s | 63 017, 1374 s | 58 275, 1248 s | 69 972, 1572 s |
-| loop_gain_5ma | 55 us | 59 650, 1117 s |  |  |  |
-| ccm_100ma, 2.2 V | 12 us | 39 929, 955 s |  | 36 005, 784 s |  |
-| model | 9 us and 7 decks | 64 385, 1097 s | 63 193, 1074 s | 57 756, 929 s | 63 106, 1085 s |
-| shutdown | 4 us | 414, 12 s | 409, 11 s | 409, 13 s | 419, 40 s |
-| vco_peak | 4 runs | 28 441, 321 s | 25 584, 281 s | 23 307, 220 s | 27 301, 268 s |
-| peak_delay | 2 runs | 6 497, 31 s | 6 357, 28 s | 6 139, 29 s | 6 424, 32 s |
-| zcd_trip | 7.6 us | 9 312, 41 s | 9 725, 42 s | 9 292, 40 s | 8 978, 38 s |
-| bias_startup | 3 runs | 10 373, 31 s | 10 353, 35 s | 10 323, 29 s | 10 354, 31 s |
-| pwm_logic | 2 us | 21 383, 27 s | 21 127, 29 s | 20 910, 27 s | 21 375, 30 s |
+| load_2ma | 60 us | 44 966, 604 s | 43 521, 584 s | 41 898, 516 s | 48 661, 716 s |
+| load_30ma | 14 us | 54 156, 942 s | 51 588, 870 s | 47 126, 811 s | 55 094, 898 s |
+| load_50ma | 12 us | 47 223, 807 s | 41 386, 630 s | 38 842, 611 s | 47 074, 793 s |
+| load_step | 33.5 us | 102 665, 1631 s | 91 666, 1423 s | 85 195, 1294 s | 104 514, 1646 s |
+| loop_gain | 18 us | 69 989, 1163 s | 63 102, 1076 s | 58 276, 1011 s | 69 973, 1202 s |
+| loop_gain_5ma | 55 us | 59 647, 838 s |  |  |  |
+| ccm_100ma, 2.2 V | 12 us | 39 969, 699 s |  | 36 026, 593 s |  |
+| model | 9 us and 7 decks | 64 391, 823 s | 63 194, 871 s | 57 771, 740 s | 63 106, 816 s |
+| shutdown | 4 us | 414, 8 s | 409, 8 s | 409, 13 s | 419, 37 s |
+| vco_peak | 4 runs | 28 440, 228 s | 25 576, 186 s | 23 307, 183 s | 27 273, 186 s |
+| peak_delay | 2 runs | 6 495, 24 s | 6 355, 28 s | 6 135, 20 s | 6 420, 22 s |
+| zcd_trip | 7.6 us | 9 324, 33 s | 9 740, 44 s | 9 296, 31 s | 8 984, 27 s |
+| bias_startup | 3 runs | 10 373, 20 s | 10 353, 20 s | 10 323, 27 s | 10 354, 23 s |
+| pwm_logic | 2 us | 21 383, 19 s | 21 127, 18 s | 20 910, 15 s | 21 375, 15 s |
 
-Each cell gives the time points ("No. of Data Rows" of the run logs; for the model bench the rows that its characterisation decks record in its runs.txt, plus those of its transistor run) and the run seconds, from the start of the deck (for the model bench, of its command) to the end of its log, with eight simulations sharing the eight cores. The run logs carry no CPU time of their own. The model bench's characterisation decks recorded 255.6 CPU seconds at tt (foldback 114.3, vco_table 53.7, timing 38.8, supply 38.0, zero_current 4.1, gate_charge 3.9, switch 2.8), and its transistor run took 798 s at tt. The 30-sample mismatch benches at tt wrote 72 000 (ea_offset), 60 030 (sense_match), 50 874 (peak_trip_match), 190 462 (zcd_trip_match) and 99 100 (vco_clamp_match) time points.
+Each cell gives the time points ("No. of Data Rows" of the run logs; for the model bench the rows that its characterisation decks record in its runs.txt, plus those of its transistor run) and the run seconds, from the start of the deck (for the model bench, of its command) to the end of its log, with eight simulations sharing the eight cores. The run logs carry no CPU time of their own. The model bench's characterisation decks recorded 177.0 CPU seconds at tt (foldback 64.1, vco_table 37.3, supply 35.2, timing 30.0, gate_charge 3.9, zero_current 3.7, switch 2.8), and its transistor run took 623 s at tt. The 30-sample mismatch benches at tt wrote 72 000 (ea_offset), 60 030 (sense_match), 50 871 (peak_trip_match), 190 540 (zcd_trip_match) and 99 100 (vco_clamp_match) time points.
 
 ## Model
 
-`model/appvane.sv` is a real-number SystemVerilog model of the converter and its board, described in the Real-number model note (`doc/model.md`). At each corner the model bench characterises the blocks through the sign-off's own netlists (switch resistances, gate charge, switching energy, the VCO and threshold table, the foldback, the comparator delays and offsets, and the controller current), runs the model at 30 and 1 mA in Icarus and in Verilator, and runs the transistors at 30 mA itself. In the sign-off run of commit 8846b06:
+`model/appvane.sv` is a real-number SystemVerilog model of the converter and its board, described in the Real-number model note (`doc/model.md`). At each corner the model bench characterises the blocks through the sign-off's own netlists (switch resistances, gate charge, switching energy, the VCO and threshold table, the foldback, the comparator delays and offsets, and the controller current), runs the model at 30 and 1 mA in Icarus and in Verilator, and runs the transistors at 30 mA itself. In the sign-off run of commit 05abe64:
 
 | Model bench | tt | ss_cold | ss_hot | ff_hot | Row |
 |---|---|---|---|---|---|
-| Efficiency at 30 mA, model (%) | 91.36 | 92.36 | 91.02 | 89.38 | |
+| Efficiency at 30 mA, model (%) | 91.37 | 92.35 | 91.02 | 89.38 | |
 | Efficiency at 30 mA, transistors (%) | 91.86 | 92.04 | 90.54 | 89.37 | |
-| model_agreement (points) | 0.50 | 0.31 | 0.48 | 0.01 | 3 max, met |
-| model_efficiency_1ma (%) | 78.65 | 84.60 | 81.18 | 72.13 | 70 min at tt, met |
+| model_agreement (points) | 0.49 | 0.31 | 0.48 | 0.01 | 3 max, met |
+| model_efficiency_1ma (%) | 78.66 | 84.60 | 81.18 | 72.13 | 70 min at tt, met |
 | model_simulator_mismatches | 0 | 0 | 0 | 0 | 0, met |
 | model_testbench_failures | 0 | 0 | 0 | 0 | 0, met |
 

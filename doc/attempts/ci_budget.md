@@ -125,3 +125,7 @@ The transistor run at 30 mA is 9 us long against load_30ma's 14 us, and its effi
 ## Sign-off run with the 30 mA rows on the model bench
 
 The `.ci/run` of commit 8846b06, on a clean clone with an empty HOME and an otherwise idle 8-core machine, exited 0 after 94 min 57 s and 636 CPU minutes (`/usr/bin/time` over the whole run). Its cells, benches and model are those of commit 5e3f111; only the locked limits changed, so that regulates, regulates_typical and efficiency_30ma read the model bench's transistor run, while load_30ma still runs for drift_30ma, gate_voltage_30ma and the zcd_comp and driver cells. No bench was removed, so the work is the same as in the run of 5e3f111, and the machine was slower: load_30ma at tt wrote 54 113 time points in 1220 s against 54 090 in 774 s, and the characterisation decks recorded 255.6 CPU seconds at tt against 145.5. The README gives each bench's time points and run seconds from this run. Its model row counts the rows in the bench's runs.txt plus those of the transistor run (64 385 at tt); the 83 801 of the run of 5e3f111 and the 45 826 characterisation points above were counted another way, which we did not reproduce, so the two model rows are not comparable.
+
+## Sign-off run with the power core's TopMetal2 redrawn
+
+The `.ci/run` of commit 05abe64, on a clean clone with an empty HOME and an otherwise idle 8-core machine, exited 0 after 73 min 58 s and 488 CPU minutes (`/usr/bin/time` over the whole run). Against the run of 8846b06 only the power core's TopMetal2 stripes changed (42 fF more on sw in the extraction), and every bench wrote nearly the same time points (load_30ma at tt: 54 156 against 54 113; the model bench 64 391 against 64 385 at tt, counted the same way). Each time point took less time in this session: load_30ma at tt ran 942 s against 1220 s, and the characterisation decks recorded 177.0 CPU seconds at tt against 255.6. Nothing in the work came down, so the miss stands as before; the cost of a time point moved by about a quarter between the two sessions, so a budget judged by CPU minutes needs margin for that too.
