@@ -266,11 +266,10 @@ side = "p"
 tm1 = bars(P_BASE, P_TOP, TM1_BARS_P, "pvin")
 side = "n"
 tm1 += bars(N_BASE, N_TOP, TM1_BARS_N, "pgnd")
-tm2_width = TM2_WIDTH
 tm2_left = (WIDTH - TM2_STRIPES * TM2_WIDTH - (TM2_STRIPES - 1) * TM2_SPACE) / 2
 for index in range(TM2_STRIPES):
-    x1 = tm2_left + index * (tm2_width + TM2_SPACE)
-    x2 = x1 + tm2_width
+    x1 = tm2_left + index * (TM2_WIDTH + TM2_SPACE)
+    x2 = x1 + TM2_WIDTH
     if index % 2:
         rect(TM2, x1, N_BASE, x2, P_TOP)
     else:
@@ -284,7 +283,7 @@ rect(TM2, 0, P_TOP + 3.0, WIDTH, P_TOP + 9.0)
 rect(TM2, 0, N_BASE - 9.0, WIDTH, N_BASE - 3.0)
 label(TM2, "pvin", WIDTH / 2, P_TOP + 6.0)
 label(TM2, "pgnd", WIDTH / 2, N_BASE - 6.0)
-label(TM2, "sw", tm2_left + TM2_STRIPES // 2 * (tm2_width + TM2_SPACE) + tm2_width / 2, (N_TOP + P_BASE) / 2)
+label(TM2, "sw", tm2_left + TM2_STRIPES // 2 * (TM2_WIDTH + TM2_SPACE) + TM2_WIDTH / 2, (N_TOP + P_BASE) / 2)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
@@ -306,11 +305,11 @@ p_fingers = P_ROWS * P_PER_ROW
 switch = {}
 for net, lead in (("pvin", 3.0), ("sw", (P_BASE - N_TOP) / 2)):
     tm2_count = (TM2_STRIPES + (net == "pvin")) // 2
-    tm2_feed = 2 * (tm2_width + TM2_SPACE)
+    tm2_feed = 2 * (TM2_WIDTH + TM2_SPACE)
     bar_feed = 2 * (tm1_height + TM_SPACE)
     m3_count = sum(1 for *_, kind in STRIPES if (kind == "sw") == (net == "sw"))
     switch[net] = sum([
-        SHEET[TM2] * lead / tm2_width / tm2_count + spread(TM2, p_height, tm2_width, tm2_count),
+        SHEET[TM2] * lead / TM2_WIDTH / tm2_count + spread(TM2, p_height, TM2_WIDTH, tm2_count),
         through(TV2, net),
         spread(TM1, tm2_feed / 2, tm1_height, TM1_BARS_P * WIDTH / tm2_feed),
         through(TV1, net) + through(VIA4, net) + through(VIA3, net),
