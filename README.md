@@ -113,7 +113,7 @@ With the doubled capacitance the high side's gate stays longer on its Miller pla
 
 The plot shows the last 4 us of load_30ma at tt, from `make sim` on a fresh clone of commit f78365e with nothing built before it (10 min 14 s, schematic with the power core extracted, the circuit of the sign-off run). The converter runs near the 2 MHz clamp (1.87 MHz) with pulses near 102 mA, and between pulses the damping switch holds sw at vout.
 
-The whole of CI (`.ci/run` on a clean clone of commit 05abe64, with an empty HOME, on an 8-core machine where nothing else ran) exited 0 after 73 min 58 s and 488 CPU minutes (user and system time of the whole run, from `/usr/bin/time`). The same benches took 94 min 57 s and 636 CPU minutes in the `.ci/run` of commit 8846b06 and 58 min 26 s and 383 CPU minutes in that of commit 5e3f111, with nearly the same time points, so the cost of a time point varies between machines and sessions by up to about 1.6 times (load_30ma at tt: 54 156 points in 942 s here, 54 113 in 1220 s and 54 090 in 774 s). The aim is 30 minutes and 200 CPU minutes with the model bench, and a 2-core machine can't finish more than about 220 CPU minutes within CI's 120 minutes, so the miss stands in `signoff/pending` (ci_budget). The model bench runs its 9 us transistor run at 30 mA and its characterisation at every corner, and again at tt for its fault, and load_30ma still runs its own 14 us at every corner. The run wrote 2.36 million time points in the rows and 0.29 million in the four faults, counted as in the table below.
+The whole of CI (`.ci/run` on a clean clone of commit 05abe64, with an empty HOME, on an 8-core machine where nothing else ran) exited 0 after 73 min 58 s and 488 CPU minutes (user and system time of the whole run, from `/usr/bin/time`). The `.ci/run` of commit cce514b, the last of this work, whose layout script only drops a copy of a constant (the GDS is identical), also exited 0, with every figure of the sign-off run the same to the last digit, after 79 min 56 s and 527 CPU minutes. The same benches took 94 min 57 s and 636 CPU minutes in the `.ci/run` of commit 8846b06 and 58 min 26 s and 383 CPU minutes in that of commit 5e3f111, with nearly the same time points, so the cost of a time point varies between machines and sessions by up to about 1.6 times (load_30ma at tt: 54 156 points in 942 s here, 54 113 in 1220 s and 54 090 in 774 s). The aim is 30 minutes and 200 CPU minutes with the model bench, and a 2-core machine can't finish more than about 220 CPU minutes within CI's 120 minutes, so the miss stands in `signoff/pending` (ci_budget). The model bench runs its 9 us transistor run at 30 mA and its characterisation at every corner, and again at tt for its fault, and load_30ma still runs its own 14 us at every corner. The run wrote 2.36 million time points in the rows and 0.29 million in the four faults, counted as in the table below.
 
 | Bench | Converter time | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|

@@ -128,4 +128,4 @@ The `.ci/run` of commit 8846b06, on a clean clone with an empty HOME and an othe
 
 ## Sign-off run with the power core's TopMetal2 redrawn
 
-The `.ci/run` of commit 05abe64, on a clean clone with an empty HOME and an otherwise idle 8-core machine, exited 0 after 73 min 58 s and 488 CPU minutes (`/usr/bin/time` over the whole run). Against the run of 8846b06 only the power core's TopMetal2 stripes changed (42 fF more on sw in the extraction), and every bench wrote nearly the same time points (load_30ma at tt: 54 156 against 54 113; the model bench 64 391 against 64 385 at tt, counted the same way). Each time point took less time in this session: load_30ma at tt ran 942 s against 1220 s, and the characterisation decks recorded 177.0 CPU seconds at tt against 255.6. Nothing in the work came down, so the miss stands as before; the cost of a time point moved by about a quarter between the two sessions, so a budget judged by CPU minutes needs margin for that too.
+The `.ci/run` of commit 05abe64, on a clean clone with an empty HOME and an otherwise idle 8-core machine, exited 0 after 73 min 58 s and 488 CPU minutes (`/usr/bin/time` over the whole run). Against the run of 8846b06 only the power core's TopMetal2 stripes changed (42 fF more on sw in the extraction), and every bench wrote nearly the same time points (load_30ma at tt: 54 156 against 54 113; the model bench 64 391 against 64 385 at tt, counted the same way). Each time point took less time in this session: load_30ma at tt ran 942 s against 1220 s, and the characterisation decks recorded 177.0 CPU seconds at tt against 255.6. Nothing in the work came down, so the miss stands as before; the cost of a time point moved by about a quarter between the two sessions, so a budget judged by CPU minutes needs margin for that too. The `.ci/run` of commit cce514b, whose only change is a renamed constant in the layout script (identical GDS), gave the same figures to the last digit and took 79 min 56 s and 527 CPU minutes, 8 % more than the run before it on the same work.
