@@ -113,7 +113,7 @@ module appvane_tb;
         fail($sformatf("no switching cycle within 20 ms at %s", load_name(amps)));
       end
     join_any
-    disable first_edge;
+    disable fork;  // ends the time-out branch; the bench forks nowhere else, and Verilator 5.032 rejects a named disable here
     t0 = $time * 1e-12;
     for (int k = 0; k < 8; k++) loss_start[k] = loss(k);
     e_in0 = input_energy;

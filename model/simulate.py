@@ -44,8 +44,8 @@ def build(simulator, folder):
         command = ["iverilog", "-g2012", "-o", str(image)] + [str(source) for source in SOURCES]
         runner = ["vvp", "-n", str(image)]
     elif simulator == "verilator":
-        # Every delay of the solver and testbench is non-zero, so Verilator needs no zero-delay scheduling
-        command = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-j", "1",
+        # Options that Debian's Verilator 5.032, which .ci/run installs where the image has none, also takes
+        command = ["verilator", "--binary", "--timing", "-j", "1",
                    "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "appvane_tb",
                    "-Mdir", str(folder / "verilator"), "-o", "appvane_tb"] + [str(s) for s in SOURCES]
         runner = [str(folder / "verilator" / "appvane_tb")]
