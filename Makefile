@@ -8,7 +8,7 @@ CORE := build/layout/power_core.spice
 .PHONY: sim test pytest layout venv signoff long crossings sweep transients datasheet clean
 
 sim: $(CORE) $(PYTHON)
-	$(SIGNOFF) sim signoff/appvane.toml load_30ma --corner tt --out $(SIM_OUT)
+	$(SIGNOFF) sim benches/long.toml load_30ma --corner tt --out $(SIM_OUT)
 	$(PYTHON) -m measure.plot $(SIM_OUT)/spec/load_30ma doc/load_30ma_tt.png
 
 test: pytest layout signoff

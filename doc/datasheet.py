@@ -31,7 +31,8 @@ PLOT_LIMIT = 80_000  # bytes
 SWEEP_COLUMNS = ["load_ma", "efficiency_pct", "fsw_khz", "vout_v", "peak_ma", "iq_ua"]
 TRANSIENT_COLUMNS = ["time_us", "vout_v", "il_ma", "ve_v", "vin_v", "iload_ma"]
 SUMMARY_COLUMNS = ["kind", "corner", "sim", "figure", "value"]
-LOAD_BENCHES = {2: "load_2ma", 30: "load_30ma", 50: "load_50ma"}  # mA
+# mA: (bench, prefix of its figures); 30 mA is the model bench's transistor run
+LOAD_BENCHES = {2: ("load_2ma", ""), 30: ("model", "transistor_"), 50: ("load_50ma", "")}
 TRANSIENTS = {
     "startup": ("Start-up from enable", "il_ma", "inductor at tt, 2.5 us mean (mA)"),
     "load_step": ("Load step", "il_ma", "current at tt, 2.5 us mean (mA)"),
@@ -375,8 +376,9 @@ def save(figure, name):
 def transistor_points(run, figure_of):
     points = {}
     for corner in CORNERS:
-        for load, bench in LOAD_BENCHES.items():
-            value = figure_of(run.figures(bench, corner))
+        for load, (bench, prefix) in LOAD_BENCHES.items():
+            found = run.figures(bench, corner)
+            value = figure_of({name[len(prefix):]: number for name, number in found.items() if name.startswith(prefix)})
             if value is not None:
                 points.setdefault(corner, []).append((load, value))
     return points
@@ -564,8 +566,8 @@ def curve_caption(sweeps, points, run_name):
         corners, simulators = record_names(sweeps.keys())
         parts.append(f"Lines are the model at {corners} in {simulators}, from make sweep.")
     if points:
-        parts.append(f"Markers are the transistor figures of load_2ma, load_30ma and load_50ma from "
-                     f"{run_name} ({CONVERTER_VIEW}).")
+        parts.append(f"Markers are the transistor figures of load_2ma, of the model bench's transistor run at "
+                     f"30 mA and of load_50ma from {run_name} ({CONVERTER_VIEW}).")
     return " ".join(parts)
 
 

@@ -8,8 +8,8 @@ from string import Template
 
 from model.simulate import ROOT, SIMULATORS, ModelError, build, plusargs, read_parameters, run
 
-# The transistor run is shorter than load_30ma's: 6 us of window (11 cycles near the clamp)
-# hold the efficiency to well under the 3 points that the agreement allows.
+# The transistor run: 6 us of window (11 cycles near the clamp) hold the efficiency to well
+# under the 3 points that the agreement allows. The 30 mA drift and gate-voltage rows read it too.
 TSTOP, WINDOW_START = "9u", "3u"
 STEADY_START = ["+vout_start=1.2", "+ve_start=1.1"]
 
@@ -26,7 +26,7 @@ def characterise(folder):
 
 
 def transistors(folder):
-    """Efficiency of the converter's transistors at 30 mA, by the measure of the load benches."""
+    """The converter's transistors at 30 mA, by the measure of the load benches."""
     run_folder = folder / "transistors"
     run_folder.mkdir(exist_ok=True)
     deck = Template((ROOT / "model" / "decks" / "converter_30ma.sp").read_text()).substitute(
@@ -38,7 +38,7 @@ def transistors(folder):
     if done.returncode != 0:
         raise ModelError(f"the transistor run failed, see {run_folder}/run.log")
     done = subprocess.run([sys.executable, "-m", "measure.converter", "--tstop", TSTOP, "--start", WINDOW_START,
-                           "--figures", "efficiency_pct,vout_avg,fsw_mhz,iq_ua,peak_ma,cycles",
+                           "--figures", "efficiency_pct,vout_avg,fsw_mhz,iq_ua,peak_ma,cycles,diode_ns,drift_mv,gate_max_v,gate_max_pair,gate_max_us",
                            "--file", str(run_folder / "wave.txt")], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise ModelError(f"the transistor run can't be measured: {done.stderr.strip()}")
