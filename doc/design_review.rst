@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any circuit existed, and a second reading of the plan and the specification added three cases (S1 to S3). Each row gives the failing case, its severity, the fix that is now in the circuit, and the run that covers it. The status is that of the sign-off run named in the README results (commit 05abe64, on the cells of commit 5e3f111 with the power core's TopMetal2 redrawn), on the schematic of every block with the power core extracted.
+The plan was reviewed by reading and hand calculation before any circuit existed, and a second reading of the plan and the specification added three cases (S1 to S3). Each row gives the failing case, its severity, the fix that is now in the circuit, and the run that covers it. The status is that of the sign-off run named in the README results (commit 8838f0e, on the cells of commit 05abe64, with the 30 mA drift and gate-voltage rows on the model bench's transistor run), on the schematic of every block with the power core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The plan was reviewed by reading and hand calculation before any circuit existed
      - The gate-charge and body-diode lines of the loss budget were too low.
      - Minor
      - Switches of 12 mm (PMOS) and 6 mm (NMOS), about 106 pC of gate charge at 3 V, drivers sized for it, non-overlap of 3 to 8 ns.
-     - load_30ma (efficiency_pct, diode_ns). Efficiency 91.9 % at tt, 92.0 % at ss_cold, 90.5 % at ss_hot and 89.5 % at ff_hot with the bond-wire pins (met). Diode time 0 to 18.6 ns a cycle.
+     - The model bench's transistor run at 30 mA (transistor_efficiency_pct, transistor_diode_ns). Efficiency 91.9 % at tt, 92.0 % at ss_cold, 90.5 % at ss_hot and 89.4 % at ff_hot with the bond-wire pins (met). Diode time 0 to 18.5 ns a cycle.
    * - R10
      - A 3.4 to 5.5 MOhm zero resistor loses up to 26 degrees to its own capacitance.
      - Minor
@@ -66,7 +66,7 @@ The plan was reviewed by reading and hand calculation before any circuit existed
      - A fixed zero-current offset does not track Rn and leaves long body-diode conduction at tt.
      - Minor
      - The offset is the comparator's bias current through a replica of the low-side switch, gated by ls_on.
-     - load_30ma (diode_ns) and zcd_trip. Diode time 0 to 18.6 ns a cycle, zero-current trip -7.0 to 5.2 mA and delay 16.0 to 18.9 ns at every corner (met).
+     - The model bench's transistor run at 30 mA (transistor_diode_ns) and zcd_trip. Diode time 0 to 18.5 ns a cycle, zero-current trip -7.0 to 5.2 mA and delay 16.0 to 18.9 ns at every corner (met).
    * - R12
      - Start-up from enable with VE at its rail ratchets the inductor current while vout is low.
      - Minor
@@ -141,7 +141,7 @@ The first converter on transistors was reviewed the same way, with its runs at h
      - sw fell to -1.75 V at each high-side turn-off with no pin inductance on the board, and the gates already sat at the 3.3 V limit at 3.3 V.
      - Serious
      - 1 nH in each of pvin, pgnd and sw on the board. The converter benches print the largest gate voltage of the switches and of the devices on sw (pass gates, replica, damping switch). The high side turns off through a quarter of its old pull-up.
-     - load_30ma, load_50ma and load_2ma (gate_max_v), project row at 3.3 V. 3.03 to 3.25 V at tt, ss_cold and ss_hot, and 3.59 V at ff_hot, where every pair that swings the full 3.3 V supply reaches it in steady state. Open (pending).
+     - load_50ma, load_2ma and the model bench's transistor run at 30 mA (gate_max_v), project rows at 3.3 V. 3.01 to 3.23 V at tt, ss_cold and ss_hot, and 3.56 to 3.57 V at ff_hot, where every pair that swings the full 3.3 V supply reaches it in steady state. Open (pending).
    * - R21
      - With en tied to avin the latches were never reset while the supply rose.
      - Serious
@@ -151,7 +151,7 @@ The first converter on transistors was reviewed the same way, with its runs at h
      - iq_ua counted only avin, not what the peak comparator draws from pvin and sw.
      - Minor
      - The controller current is the larger of what avin supplies and what returns through agnd.
-     - load_2ma and load_30ma (iq_ua). Met: 70.6 uA at 2 mA and tt (row 130 uA). The zero-current comparator's faster stage added about 9 uA.
+     - load_2ma and the model bench's transistor run at 30 mA (iq_ua). Met: 78.1 uA at 2 mA and tt (row 130 uA). The zero-current comparator's faster stage added about 9 uA.
    * - R23
      - A stray log file at the root, stray characters after three status cells here, no title line in ea_offset, and no ss_cold column in the README.
      - Minor
@@ -161,7 +161,7 @@ The first converter on transistors was reviewed the same way, with its runs at h
      - Every deck started VE from one guessed value, and the output drifted by 25 mV over a 45 us window.
      - Serious
      - Each deck starts VE from the value that its load settles to at the corner, chosen by alterparam from the supply and temperature, and prints the drift of the cycle-averaged output across its window.
-     - load_2ma, load_30ma and load_50ma (drift_mv), project rows of 3.6 mV. Met at every corner with windows from 10, 4 and 4 us: drift -1.6 to 0.1 mV at 2 mA, -0.9 to 0.9 mV at 30 mA, -0.6 to 0.5 mV at 50 mA.
+     - load_2ma, load_50ma and the model bench's transistor run at 30 mA (drift_mv), project rows of 3.6 mV. Met at every corner with windows from 10, 4 and 3 us: drift -0.5 to 0.1 mV at 2 mA, -0.7 to 0.5 mV at 30 mA, -0.5 to 0.0 mV at 50 mA.
 
 Review of the corner runs
 -------------------------
@@ -201,12 +201,12 @@ The netlists and the sign-off run of the corners issue were read again for cases
      - Only load_50ma was held to the gate-voltage row, while load_2ma and load_30ma printed the same figure.
      - Minor
      - Every converter load has the row, the measure names the pair and the time that set the figure, and gp to pgnd is among the pairs.
-     - gate_voltage, gate_voltage_2ma, gate_voltage_30ma and gate_voltage_ccm. Met at tt, ss_cold and ss_hot. 3.56 to 3.57 V at ff_hot at every load, open (pending).
+     - gate_voltage, gate_voltage_2ma, gate_voltage_30ma (on the model bench's transistor run) and gate_voltage_ccm. Met at tt, ss_cold and ss_hot. 3.56 to 3.57 V at ff_hot at every load, open (pending).
    * - R30
      - The sign-off took 272 CPU minutes, which a 2-core machine can't finish within CI's 120 minutes, and the pins were lossless inductors.
      - Serious
      - Each pin is a gold bond wire with its DC resistance and skin-effect sections, the load step starts at 9.5 us and its record ends 24 us after the step, and the bench cost is recorded in the README.
-     - The CI run in the README and Attempts at the sign-off budget. Open (pending). The bond wires added 1 to 3 % of time points, because the pvin ring already died within 4 ns. With the model bench the CI run of commit 5e3f111 took 58 min 26 s and 383 CPU minutes, that of commit 8846b06, on the same cells and a slower machine, 94 min 57 s and 636 CPU minutes, and that of commit 05abe64, with the power core's TopMetal2 redrawn, 73 min 58 s and 488 CPU minutes. The locked 30 mA rows now read the model bench's transistor run, but load_30ma still runs for drift_30ma, gate_voltage_30ma and the zcd_comp and driver cells.
+     - The CI run in the README and Attempts at the sign-off budget. Open (pending). The bond wires added 1 to 3 % of time points, because the pvin ring already died within 4 ns. With the model bench the CI run of commit 5e3f111 took 58 min 26 s and 383 CPU minutes, that of commit 8846b06, on the same cells and a slower machine, 94 min 57 s and 636 CPU minutes, and that of commit 05abe64, with the power core's TopMetal2 redrawn, 73 min 58 s and 488 CPU minutes. Every 30 mA row now reads the model bench's transistor run and load_30ma has left the sign-off (9 % fewer time points): the CI run of commit 8838f0e took 49 min 51 s and 306 CPU minutes, most of the fall from a time point costing about a quarter less in that session.
    * - R31
      - The extracted core was simulated with pre_layout=0 and the schematic core with pre_layout=1, so the two views differed in device capacitance as well as in wiring, and the README did not say which view signs off.
      - Minor
@@ -232,3 +232,8 @@ The netlists and the sign-off run of the corners issue were read again for cases
      - Minor
      - Nineteen stripes 4.67 um wide and 2.0 um apart.
      - layout/tm2_wide_space.drc in make layout, without shielding, finds no pair. Met; the tool gap stays in pending (tm2_wide_space).
+   * - D3
+     - The model testbench did not build with Debian's Verilator 5.032, which .ci/run installs where the image has none, so the model bench would fail at every corner there.
+     - Minor
+     - The testbench ends its wait with disable fork in place of a named disable, and the build drops --no-sched-zero-delay.
+     - tests/test_model.py with Debian's Icarus 12 and Verilator 5.032 first on the path: 9 passed, and the figures of both simulators agree. Met.

@@ -38,7 +38,7 @@ The IP has no synthesised logic, so it has no synthesis, place-and-route or timi
 
 ## Results
 
-Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only, pre_layout=0). The figures come from the sign-off run of `signoff/appvane.toml` by the `.ci/run` of commit 05abe64, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list, 47 of 50 rows met) for the models configuration and SIGNOFF PASS for the power core. Its cells, benches and model are those of the run of commit 5e3f111; only the power core's TopMetal2 stripes were redrawn (nineteen 4.67 um stripes in place of fifteen of 6.27 um, Design failures, power_core), which adds 42 fF on sw in the extraction. As the locked limits now name them, regulates, regulates_typical and efficiency_30ma read the model bench's transistor run at 30 mA (9 us, measured from 3 us), while the 30 mA drift and gate-voltage rows read load_30ma (14 us, measured from 4 us). Against the run of commit 8846b06, which had the earlier stripes, four figures of the table below moved in their last digit: peak_2ma at ss_cold (91.8 against 91.7 mA), ccm_peak_spread at ss_hot (0.17 against 0.16 %), model_agreement at tt (0.49 against 0.50 points, 0.4904 against 0.4967) and model_efficiency_1ma at tt (78.66 against 78.65 %). In the datasheet the largest moves were in the model's switching energy at tt (597.9 against 599.4 pJ) and in its start-up peak at ss_hot (176.2 against 174.1 mA, make transients). Between the runs of commits 5e3f111 and 8846b06, on identical cells, the same two figures moved by about as much (598.0 to 599.4 pJ, 175.8 to 174.1 mA), so the effect of the redrawn stripes is not told apart from the spread between runs. The datasheet (`doc/datasheet.md`, generated from the same run) gives every row with its minimum, typical and maximum. Each package pin (pvin, pgnd, sw) is a 1 nH gold bond wire with its DC resistance and skin effect (`benches/board.inc`). Rows not met are in `signoff/pending` with their figures and reasons.
+Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only, pre_layout=0). The figures come from the sign-off run of `signoff/appvane.toml` by the `.ci/run` of commit 8838f0e, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list, 47 of 50 rows met) for the models configuration and SIGNOFF PASS for the power core. Its cells are those of the run of commit 05abe64 (the power core with nineteen 4.67 um TopMetal2 stripes, Design failures, power_core). Every row at 30 mA reads the model bench's transistor run (9 us, measured from 3 us): regulates, regulates_typical and efficiency_30ma as the locked limits name them, and now also window_drift_30ma and gate_voltage_30ma, which read load_30ma (14 us, measured from 4 us) before; load_30ma has left the sign-off and runs only for `make sim`. Against the run of commit 05abe64 every figure of values.csv is the same to the last digit but those two rows: the 30 mA drift reads 0.01, 0.26, 0.51 and -0.71 mV at tt, ss_cold, ss_hot and ff_hot against -0.14, -0.09, 0.20 and -0.68 mV, and the 30 mA gate voltage 3.2152, 3.0158, 3.0437 and 3.5594 V against 3.2144, 3.0163, 3.0397 and 3.5593 V. The datasheet (`doc/datasheet.md`, generated from the same run) gives every row with its minimum, typical and maximum. Each package pin (pvin, pgnd, sw) is a 1 nH gold bond wire with its DC resistance and skin effect (`benches/board.inc`). Rows not met are in `signoff/pending` with their figures and reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -55,8 +55,8 @@ Every block is simulated from its schematic except power_core, which is simulate
 | vout_50ma (V) | 1.164 to 1.236 | 1.2013 | 1.2002 | 1.2003 | 1.2024 | met |
 | ripple_50ma (mV) | 10 max | 2.60 | 2.32 | 2.34 | 3.13 | met |
 | fsw_50ma (MHz) | 1.7 to 2.3 | 1.925 | 1.791 | 1.769 | 1.971 | met |
-| window drift at 2, 30 and 50 mA (mV) | -3.6 to 3.6 | -0.4, -0.1, -0.1 | 0.1, -0.1, -0.1 | -0.1, 0.2, 0.0 | -0.5, -0.7, -0.5 | met |
-| gate voltage at 2, 30 and 50 mA (V) | 3.3 max | 3.22, 3.21, 3.23 | 3.02, 3.02, 3.02 | 3.04, 3.04, 3.08 | 3.56, 3.56, 3.57 | not met at ff_hot |
+| window drift at 2, 30 and 50 mA (mV; 30 mA: model bench's transistor run) | -3.6 to 3.6 | -0.4, 0.0, -0.1 | 0.1, 0.3, -0.1 | -0.1, 0.5, 0.0 | -0.5, -0.7, -0.5 | met |
+| gate voltage at 2, 30 and 50 mA (V; 30 mA: model bench's transistor run) | 3.3 max | 3.22, 3.22, 3.23 | 3.02, 3.02, 3.02 | 3.04, 3.04, 3.08 | 3.56, 3.56, 3.57 | not met at ff_hot |
 | step_undershoot, 5 to 50 mA (mV) | 40 max | 17.8 | 17.4 | 22.0 | 17.4 | met |
 | step_recovery (us) | 30 max, measured to 20 | 9.2 | 9.7 | 14.5 | 7.0 | met |
 | loop_phase_margin at 50 mA (deg) | 45 min | 67.2 | 64.9 | 64.8 | 69.7 | met |
@@ -113,30 +113,29 @@ With the doubled capacitance the high side's gate stays longer on its Miller pla
 
 The plot shows the last 4 us of load_30ma at tt, from `make sim` on a fresh clone of commit f78365e with nothing built before it (10 min 14 s, schematic with the power core extracted, the circuit of the sign-off run). The converter runs near the 2 MHz clamp (1.87 MHz) with pulses near 102 mA, and between pulses the damping switch holds sw at vout.
 
-The whole of CI (`.ci/run` on a clean clone of commit 05abe64, with an empty HOME, on an 8-core machine where nothing else ran) exited 0 after 73 min 58 s and 488 CPU minutes (user and system time of the whole run, from `/usr/bin/time`). The `.ci/run` of commit cce514b, the last of this work, whose layout script only drops a copy of a constant (the GDS is identical), also exited 0, with every figure of the sign-off run the same to the last digit, after 79 min 56 s and 527 CPU minutes. The same benches took 94 min 57 s and 636 CPU minutes in the `.ci/run` of commit 8846b06 and 58 min 26 s and 383 CPU minutes in that of commit 5e3f111, with nearly the same time points, so the cost of a time point varies between machines and sessions by up to about 1.6 times (load_30ma at tt: 54 156 points in 942 s here, 54 113 in 1220 s and 54 090 in 774 s). The aim is 30 minutes and 200 CPU minutes with the model bench, and a 2-core machine can't finish more than about 220 CPU minutes within CI's 120 minutes, so the miss stands in `signoff/pending` (ci_budget). The model bench runs its 9 us transistor run at 30 mA and its characterisation at every corner, and again at tt for its fault, and load_30ma still runs its own 14 us at every corner. The run wrote 2.36 million time points in the rows and 0.29 million in the four faults, counted as in the table below.
+The whole of CI (`.ci/run` on a clean clone of commit 8838f0e, with an empty HOME, on an 8-core machine where nothing else ran) exited 0 after 49 min 51 s and 306 CPU minutes (user and system time of the whole run, from `/usr/bin/time`). load_30ma no longer runs in it, which takes out about 208 000 of the 2.36 million time points of the rows (54 156 at tt, 51 588 at ss_cold, 47 126 at ss_hot and 55 094 at ff_hot in the run of commit 05abe64); every other bench wrote the same time points as in that run. Each time point also cost about a quarter less in this session (load_step at tt: 102 665 points in 1219 s against 1631 s), load_30ma held 3521 of the 25 843 run seconds of the table in that run (14 %), so of the fall from 488 CPU minutes (the `.ci/run` of commit 05abe64, 73 min 58 s) about a third is the work and the rest is the machine. The cost of a time point has varied between sessions by up to about 1.6 times (load_30ma at tt: 54 156 points in 942 s, 54 113 in 1220 s and 54 090 in 774 s in earlier runs). The aim is 30 minutes and 200 CPU minutes with the model bench, and a 2-core machine can't finish more than about 220 CPU minutes within CI's 120 minutes, so the miss stands in `signoff/pending` (ci_budget). The model bench runs its 9 us transistor run at 30 mA and its characterisation at every corner, and again at tt for its fault. The run wrote 2.15 million time points in the rows and 0.29 million in the four faults, counted as in the table below.
 
 | Bench | Converter time | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| load_2ma | 60 us | 44 966, 604 s | 43 521, 584 s | 41 898, 516 s | 48 661, 716 s |
-| load_30ma | 14 us | 54 156, 942 s | 51 588, 870 s | 47 126, 811 s | 55 094, 898 s |
-| load_50ma | 12 us | 47 223, 807 s | 41 386, 630 s | 38 842, 611 s | 47 074, 793 s |
-| load_step | 33.5 us | 102 665, 1631 s | 91 666, 1423 s | 85 195, 1294 s | 104 514, 1646 s |
-| loop_gain | 18 us | 69 989, 1163 s | 63 102, 1076 s | 58 276, 1011 s | 69 973, 1202 s |
-| loop_gain_5ma | 55 us | 59 647, 838 s |  |  |  |
-| ccm_100ma, 2.2 V | 12 us | 39 969, 699 s |  | 36 026, 593 s |  |
-| model | 9 us and 7 decks | 64 391, 823 s | 63 194, 871 s | 57 771, 740 s | 63 106, 816 s |
-| shutdown | 4 us | 414, 8 s | 409, 8 s | 409, 13 s | 419, 37 s |
-| vco_peak | 4 runs | 28 440, 228 s | 25 576, 186 s | 23 307, 183 s | 27 273, 186 s |
-| peak_delay | 2 runs | 6 495, 24 s | 6 355, 28 s | 6 135, 20 s | 6 420, 22 s |
-| zcd_trip | 7.6 us | 9 324, 33 s | 9 740, 44 s | 9 296, 31 s | 8 984, 27 s |
-| bias_startup | 3 runs | 10 373, 20 s | 10 353, 20 s | 10 323, 27 s | 10 354, 23 s |
-| pwm_logic | 2 us | 21 383, 19 s | 21 127, 18 s | 20 910, 15 s | 21 375, 15 s |
+| load_2ma | 60 us | 44 966, 397 s | 43 521, 356 s | 41 898, 359 s | 48 661, 513 s |
+| load_50ma | 12 us | 47 223, 646 s | 41 386, 501 s | 38 842, 496 s | 47 074, 598 s |
+| load_step | 33.5 us | 102 665, 1219 s | 91 666, 1047 s | 85 195, 977 s | 104 514, 1214 s |
+| loop_gain | 18 us | 69 989, 817 s | 63 102, 772 s | 58 276, 671 s | 69 973, 789 s |
+| loop_gain_5ma | 55 us | 59 647, 521 s |  |  |  |
+| ccm_100ma, 2.2 V | 12 us | 39 969, 436 s |  | 36 026, 379 s |  |
+| model | 9 us and 7 decks | 64 391, 620 s | 63 194, 598 s | 57 771, 527 s | 63 106, 608 s |
+| shutdown | 4 us | 414, 6 s | 409, 6 s | 409, 6 s | 419, 22 s |
+| vco_peak | 4 runs | 28 440, 150 s | 25 576, 136 s | 23 307, 126 s | 27 273, 140 s |
+| peak_delay | 2 runs | 6 495, 19 s | 6 355, 16 s | 6 135, 15 s | 6 420, 17 s |
+| zcd_trip | 7.6 us | 9 324, 22 s | 9 740, 21 s | 9 296, 22 s | 8 984, 19 s |
+| bias_startup | 3 runs | 10 373, 15 s | 10 353, 16 s | 10 323, 15 s | 10 354, 15 s |
+| pwm_logic | 2 us | 21 383, 14 s | 21 127, 14 s | 20 910, 13 s | 21 375, 14 s |
 
-Each cell gives the time points ("No. of Data Rows" of the run logs; for the model bench the rows that its characterisation decks record in its runs.txt, plus those of its transistor run) and the run seconds, from the start of the deck (for the model bench, of its command) to the end of its log, with eight simulations sharing the eight cores. The run logs carry no CPU time of their own. The model bench's characterisation decks recorded 177.0 CPU seconds at tt (foldback 64.1, vco_table 37.3, supply 35.2, timing 30.0, gate_charge 3.9, zero_current 3.7, switch 2.8), and its transistor run took 623 s at tt. The 30-sample mismatch benches at tt wrote 72 000 (ea_offset), 60 030 (sense_match), 50 871 (peak_trip_match), 190 540 (zcd_trip_match) and 99 100 (vco_clamp_match) time points.
+Each cell gives the time points ("No. of Data Rows" of the run logs; for the model bench the rows that its characterisation decks record in its runs.txt, plus those of its transistor run) and the run seconds, from the start of the deck (for the model bench, of its command) to the end of its log, with eight simulations sharing the eight cores. The run logs carry no CPU time of their own. The model bench's characterisation decks recorded 155.5 CPU seconds at tt (foldback 67.1, vco_table 31.0, supply 25.4, timing 25.0, gate_charge 2.9, zero_current 2.1, switch 2.0), and its transistor run took 447 s at tt. The 30-sample mismatch benches at tt wrote 72 000 (ea_offset), 60 030 (sense_match), 50 871 (peak_trip_match), 190 540 (zcd_trip_match) and 99 100 (vco_clamp_match) time points.
 
 ## Model
 
-`model/appvane.sv` is a real-number SystemVerilog model of the converter and its board, described in the Real-number model note (`doc/model.md`). At each corner the model bench characterises the blocks through the sign-off's own netlists (switch resistances, gate charge, switching energy, the VCO and threshold table, the foldback, the comparator delays and offsets, and the controller current), runs the model at 30 and 1 mA in Icarus and in Verilator, and runs the transistors at 30 mA itself. In the sign-off run of commit 05abe64:
+`model/appvane.sv` is a real-number SystemVerilog model of the converter and its board, described in the Real-number model note (`doc/model.md`). At each corner the model bench characterises the blocks through the sign-off's own netlists (switch resistances, gate charge, switching energy, the VCO and threshold table, the foldback, the comparator delays and offsets, and the controller current), runs the model at 30 and 1 mA in Icarus and in Verilator, and runs the transistors at 30 mA itself. In the sign-off run of commit 8838f0e:
 
 | Model bench | tt | ss_cold | ss_hot | ff_hot | Row |
 |---|---|---|---|---|---|
@@ -155,7 +154,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds `build/venv` and the extracted core if they are missing, runs load_30ma at the typical corner and writes `doc/load_30ma_tt.png` (vout, inductor current and sw) |
+| `make sim` | Builds `build/venv` and the extracted core if they are missing, runs load_30ma (`benches/long.toml`, 14 us at 30 mA, read by no row) at the typical corner and writes `doc/load_30ma_tt.png` (vout, inductor current and sw) |
 | `make layout` | Draws the power-stage core from the kit's PCells into `build/layout/power_core.gds`, extracts it (Magic, capacitance only) into `build/layout/power_core.spice` and checks the kit's TopMetal2 rule TM2.bR, which the sign-off's drc does not report (`layout/tm2_wide_space.drc`) |
 | `make test` | Builds `build/venv` (numpy, scipy, matplotlib, pytest) and the layout, runs the measurement tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make long` | Runs at every corner what CI holds at fewer corners, or not at all: loop_gain_5ma, ccm_100ma and startup_en (`benches/long.toml`), as recorded in `doc/long_runs.md` |
@@ -164,7 +163,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make transients` | The same characterisation, then 1.2 ms start-up from enable, a 0.1 to 100 mA load step and a 2.2 to 3.3 V line step on the model, into `build/model/` |
 | `make datasheet` | Writes `doc/datasheet.md` and its plots from the sign-off run in `build/signoff/` and the records in `build/model/` (`RUN_NAME` names the sign-off run) |
 
-`.ci/run` installs make, rsync and python3-venv from Debian (and Icarus and Verilator where the image lacks them), checks that ngspice, signoff, KLayout, Magic, Icarus and Verilator are on the path, and calls `make test`. The benches' post steps run on `build/venv/bin/python3`, so nothing is taken from the system Python.
+`.ci/run` installs make, rsync and python3-venv from Debian (and Icarus and Verilator where the image lacks them; the model builds with Debian's Icarus 12 and Verilator 5.032 as with the image's Icarus 13 and Verilator 5.046), checks that ngspice, signoff, KLayout, Magic, Icarus and Verilator are on the path, and calls `make test`. The benches' post steps run on `build/venv/bin/python3`, so nothing is taken from the system Python.
 
 ## Layout of the repository
 

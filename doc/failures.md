@@ -107,6 +107,7 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 
 - **Icarus and Verilator disagreed in the fourth digit.** The first model stepped with real-valued delays in a 1 ns time unit, and the testbench sampled on the same grid. The two simulators rounded the delays differently (78.087 against 78.116 kHz at 1 mA) and ordered same-time events differently. The solver now steps in whole picoseconds ending on odd ones, and the testbench acts on even ones, so both print the same figures to the last digit.
 - **Icarus 12 could not build the model.** break, return from a task and a whole-array initial value are Icarus 13 only. They are rewritten, so Debian's Icarus 12 builds the same model as the image's Icarus 13.
+- **Verilator 5.032 could not build the model.** The testbench ended its wait for the first switching edge with a named disable of a fork, which Debian's Verilator 5.032 rejects ('disable isn't underneath a begin with name'), and the build asked for `--no-sched-zero-delay`, an option that 5.032 does not have. .ci/run installs Debian's Verilator where the image has none, so on such a machine the model bench would fail at every corner. The wait now ends with `disable fork` (the bench forks nowhere else), and the option is gone. With Debian's Icarus 12 and Verilator 5.032 first on the path, tests/test_model.py passes, and the bench prints the same figures as with the image's Icarus 13 and Verilator 5.046 from the characterised tt parameters.
 - **Model 2.3 points above the transistors at 30 mA.** With conduction, gate charge and the controller current alone, the model read 94.11 % at tt against 91.86 %. The transistor stage (load_30ma of the sign-off run) loses 2.44 mW between pvin and sw, against 1.40 mW of conduction and gate charge in the model, so about 0.55 nJ a cycle went in switching. The gate-charge deck now also measures the stage's loss in its DCM cycle, and what is left after both switches' conduction is the switching energy e_switch that the model draws at each turn-on (720 pJ at tt). The model then read 90.83 % at tt.
 - **Body diode counted twice.** The first switching energy held the dead-time diode loss, which the model also runs in its own dead time (760 pJ at ss_hot, 0.65 mW of diode loss on top). The deck now integrates the diode's share and the characterisation takes it out (497 pJ at ss_hot).
 - **Model start-up two to three times slower than the transistors.** The first model took the foldback as a logistic of 50 mV width about the hold level, taking up to 90 % of the clamp. Its output was at 0.31 V at tt 140 us after en, against 0.72 V 148 us after en in startup_en. The foldback pair has a wide linear range, so the cell folds the frequency back nearly in proportion to vout (83 kHz at 0 V, 0.27, 0.77, 1.30 and 1.73 MHz at 0.15, 0.4, 0.65 and 0.9 V at tt). A foldback deck now reads the frequency at those five levels, and the model interpolates them. The model then gave 0.372, 0.513 and 0.720 V at 98, 130.6 and 148 us after en at tt (make transients on the clean clone of commit 5e3f111), against 0.37, 0.513 and 0.719 V in startup_en.

@@ -58,7 +58,7 @@ The VCO table reads ten VE levels from 0.6 V to the amplifier's top. Above the s
 
 ## Model bench
 
-The `model` command bench of `signoff/appvane.toml` characterises the blocks at each corner, builds and runs the model in both simulators at 30 mA and then 1 mA (from 1.2 V and VE at 1.1 V, 200 and 300 us of settling, then at least 16 cycles and 40 us), runs the reset test (en low for 5 us, then high for 20 us, every 10 ns sample checked for unknown or non-finite outputs), and runs the transistors at 30 mA (`model/decks/converter_30ma.sp`, the load_30ma circuit and board over 9 us, measured from 3 us by the load benches' measure). It prints efficiency_1ma_pct, agreement_points, simulator_mismatches and testbench_failures, with every model figure and loss term.
+The `model` command bench of `signoff/appvane.toml` characterises the blocks at each corner, builds and runs the model in both simulators at 30 mA and then 1 mA (from 1.2 V and VE at 1.1 V, 200 and 300 us of settling, then at least 16 cycles and 40 us), runs the reset test (en low for 5 us, then high for 20 us, every 10 ns sample checked for unknown or non-finite outputs), and runs the transistors at 30 mA (`model/decks/converter_30ma.sp`, the load_30ma circuit and board over 9 us, measured from 3 us by the load benches' measure). It prints efficiency_1ma_pct, agreement_points, simulator_mismatches and testbench_failures, with every model figure and loss term, and the transistor run's figures under a transistor_ prefix: the output, efficiency, frequency, controller current, peak current and body-diode time, and the window drift and gate stress that window_drift_30ma and gate_voltage_30ma read.
 
 Sign-off run of commit 5e3f111 (`.ci/run` on a clean clone), model against the transistors (schematic, power core extracted):
 

@@ -129,3 +129,22 @@ The `.ci/run` of commit 8846b06, on a clean clone with an empty HOME and an othe
 ## Sign-off run with the power core's TopMetal2 redrawn
 
 The `.ci/run` of commit 05abe64, on a clean clone with an empty HOME and an otherwise idle 8-core machine, exited 0 after 73 min 58 s and 488 CPU minutes (`/usr/bin/time` over the whole run). Against the run of 8846b06 only the power core's TopMetal2 stripes changed (42 fF more on sw in the extraction), and every bench wrote nearly the same time points (load_30ma at tt: 54 156 against 54 113; the model bench 64 391 against 64 385 at tt, counted the same way). Each time point took less time in this session: load_30ma at tt ran 942 s against 1220 s, and the characterisation decks recorded 177.0 CPU seconds at tt against 255.6. Nothing in the work came down, so the miss stands as before; the cost of a time point moved by about a quarter between the two sessions, so a budget judged by CPU minutes needs margin for that too. The `.ci/run` of commit cce514b, whose only change is a renamed constant in the layout script (identical GDS), gave the same figures to the last digit and took 79 min 56 s and 527 CPU minutes, 8 % more than the run before it on the same work.
+
+## load_30ma out of the sign-off
+
+Once the locked rows at 30 mA read the model bench's transistor run, load_30ma's own 14 us at every corner served only window_drift_30ma, gate_voltage_30ma and the cell entries of zcd_comp and driver. The model bench now prints the transistor run's drift, gate stress and body-diode time, and the two project rows read them (window from 3 to 9 us, 11 cycles near the clamp, against 4 to 14 us). zcd_comp is judged by its trip bench and the driver by the model bench. load_30ma stays in `benches/long.toml` for `make sim`'s plot, and no row reads it.
+
+The `.ci/run` of commit 8838f0e, on a clean clone with an empty HOME and an otherwise idle 8-core machine, exited 0 after 49 min 51 s and 306 CPU minutes (`/usr/bin/time` over the whole run). Every other bench wrote the same time points as in the run of commit 05abe64, and every figure of values.csv but the two moved rows is the same to the last digit.
+
+| Figure | Run of 05abe64 | Run of 8838f0e |
+|---|---|---|
+| Time points in the rows | 2.36 million | 2.15 million |
+| Time points in the faults | 0.29 million | 0.29 million |
+| load_step at tt | 102 665 points, 1631 s | 102 665 points, 1219 s |
+| loop_gain at tt | 69 989 points, 1163 s | 69 989 points, 817 s |
+| Model bench at tt, transistor run | 623 s | 447 s |
+| window_drift_30ma, tt / ss_cold / ss_hot / ff_hot (mV) | -0.14 / -0.09 / 0.20 / -0.68 (load_30ma) | 0.01 / 0.26 / 0.51 / -0.71 (model bench) |
+| gate_voltage_30ma, tt / ss_cold / ss_hot / ff_hot (V) | 3.214 / 3.016 / 3.040 / 3.559 (load_30ma) | 3.215 / 3.016 / 3.044 / 3.559 (model bench) |
+| Whole `.ci/run` | 73 min 58 s, 488 CPU minutes | 49 min 51 s, 306 CPU minutes |
+
+The time points of the rows fell by 9 % (208 000 of load_30ma, which held 3521 of the 25 843 run seconds of the README's table in the run of 05abe64, 14 %), but a time point cost about a quarter less in this session, so about a third of the fall in CPU minutes is the work and the rest is the machine. At the cost of a time point in the run of 05abe64 it would have taken about 410 to 450 CPU minutes (306 scaled by the ratios of run seconds above, or 488 scaled by the time points). The miss stands. The converter benches hold almost all of what is left, led by load_step (384 000 points over the four corners) and loop_gain (261 000).
