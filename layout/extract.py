@@ -74,7 +74,7 @@ def node(name):
 # as the schematic has them, so the converter simulates three transistors instead of 2,600.
 lines = cards(os.path.join(WORK, "flat.spice"))
 nodes = set()
-groups, capacitors = collections.OrderedDict(), []
+groups, capacitors = {}, {}
 for line in lines:
     words = line.split()
     if words[0][0] in "Xx" and len(words) > 6:
@@ -90,7 +90,11 @@ for line in lines:
         for name in ("as", "ad", "ps", "pd"):
             group[name] += value(params[name])
     elif words[0][0] in "Cc" and node(words[1]) != node(words[2]) and value(words[3]) > 0:
-        capacitors.append((node(words[1]), node(words[2]), value(words[3])))
+        # Magic names a coupling's two nodes in either order from one run to the next, so each
+        # pair is kept in name order and summed: the netlist, and so every simulation's arithmetic,
+        # is the same in every build.
+        pair = tuple(sorted((node(words[1]), node(words[2]))))
+        capacitors[pair] = capacitors.get(pair, 0.0) + value(words[3])
 
 named = {}
 for line in cards(SCHEMATIC):
@@ -99,12 +103,12 @@ for line in cards(SCHEMATIC):
         named.setdefault(tuple(words[1:4]), words[0])
 
 body = []
-for count, ((model, drain, gate, source, bulk, width, length), group) in enumerate(groups.items()):
+for count, ((model, drain, gate, source, bulk, width, length), group) in enumerate(sorted(groups.items())):
     name = named.get((drain, gate, source), f"x{count}")
     body.append(f"{name} {drain} {gate} {source} {bulk} {model} w={value(width) * group['ng'] * 1e6:.6g}u l={length} "
                 f"ng={group['ng']} as={group['as'] * 1e12:.6g}p ad={group['ad'] * 1e12:.6g}p "
                 f"ps={group['ps'] * 1e6:.6g}u pd={group['pd'] * 1e6:.6g}u pre_layout=0")
-body += [f"cw{count} {a} {b} {farads:.6g}" for count, (a, b, farads) in enumerate(sorted(capacitors))]
+body += [f"cw{count} {a} {b} {farads:.6g}" for count, ((a, b), farads) in enumerate(sorted(capacitors.items()))]
 missing = sorted({"pvin", "pgnd", "sw", "gp", "gn", "sns"} - nodes)
 if missing:
     sys.exit(f"extract: no device touches {' '.join(missing)}")
@@ -112,4 +116,4 @@ with open(OUT, "w") as file:
     file.write(f"* {CELL}, extracted by Magic with its fingers merged\n.subckt {CELL} pvin pgnd sw gp gn sns\n")
     file.write("\n".join(body) + f"\n.ends {CELL}\n")
 print(f"{OUT}: {len(groups)} devices from {sum(group['ng'] for group in groups.values())} fingers, "
-      f"{sum(farads for *_, farads in capacitors) * 1e15:.0f} fF of wiring")
+      f"{sum(capacitors.values()) * 1e15:.0f} fF of wiring")

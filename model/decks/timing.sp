@@ -76,8 +76,11 @@ xcore pvin 0 sw gp gn sns power_core
 save v(gp) v(gn) v(rst) v(zc) v(ready) i(vir)
 let vmid = supply/2
 * end at the low side's turn-off in B
+* The maximum step is 5 ns, because at 10 ns the comparator's static trip on the slow ramp of A
+* stopped the run with "timestep too small" in 1 of 12 orders of the power core's netlist lines
+* at ss_hot.
 stop when time > $&tzb when v(gn) < $&vmid
-tran 0.1n 10u 0 10n
+tran 0.1n 10u 0 5n
 let rows = length(time)
 echo "Data rows: $&rows"
 meas tran ready_v find v(ready) at=$&ta

@@ -64,10 +64,11 @@ crst rst 0 20f ; pwm_logic input
 save v(clk) v(set) v(ramp) i(vsns) v(ready) v(hold) v(vout) v(vint)
 
 * The run pauses at every step of a level and resumes after the sources are altered, so its
-* stop time is only a bound. Keep the maximum step at 10 ns, because 20 ns moved the period
-* near the handover by 2.6 %.
+* stop time is only a bound. The maximum step is 5 ns: 20 ns moved the period near the
+* handover by 2.6 %, and at 10 ns the trip comparator's edge, met from a 7 ns step, stopped the
+* run with "timestep too small" in 2 of 8 orders of the power core's netlist lines at tt.
 stop when time > 100n
-tran 1n 1m 0 10n
+tran 1n 1m 0 5n
 meas tran ready_v find v(ready) at=50n
 let vmid = supply/2
 let top = supply-0.12
