@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any circuit existed, and a second reading of the plan and the specification added three cases (S1 to S3). Each row gives the failing case, its severity, the fix that is now in the circuit, and the run that covers it. The status is that of the sign-off run named in the README results (commit 8838f0e, on the cells of commit 05abe64, with the 30 mA drift and gate-voltage rows on the model bench's transistor run), on the schematic of every block with the power core extracted.
+The plan was reviewed by reading and hand calculation before any circuit existed, and a second reading of the plan and the specification added three cases (S1 to S3). Each row gives the failing case, its severity, the fix that is now in the circuit, and the run that covers it. The status is that of the sign-off run named in the README results (commit 4817809, on the cells of commit 05abe64, with the 30 mA drift and gate-voltage rows on the model bench's transistor run and the extracted netlist written in a fixed order), on the schematic of every block with the power core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed by reading and hand calculation before any circuit existed
      - At the floor the sense signal is about 32 mV, so comparator offset and metal resistance in the sense path decide the trip current.
      - Serious
      - Common-gate comparator inputs of 40/4 um (about 2.4 mV at 3 sigma from the kit coefficients). Kelvin taps and the layout resistance estimate wait for the layout.
-     - sense_match and peak_trip_match (30 samples each). Sense ratio -3.6 to 3.8 % and trip current 66.9 to 85.2 mA at 3 sigma (both met). The layout script reports 21 mOhm in pvin, 24 mOhm in sw and 3.5 Ohm in the sense path.
+     - sense_match and peak_trip_match (30 samples each). Sense ratio -3.7 to 3.6 % and trip current 66.4 to 85.1 mA at 3 sigma (both met). The layout script reports 21 mOhm in pvin, 24 mOhm in sw and 3.5 Ohm in the sense path.
    * - R8
      - One 150 us converter transient may take 9 minutes, and CI may miss 30 minutes.
      - Serious
@@ -206,7 +206,7 @@ The netlists and the sign-off run of the corners issue were read again for cases
      - The sign-off took 272 CPU minutes, which a 2-core machine can't finish within CI's 120 minutes, and the pins were lossless inductors.
      - Serious
      - Each pin is a gold bond wire with its DC resistance and skin-effect sections, the load step starts at 9.5 us and its record ends 24 us after the step, and the bench cost is recorded in the README.
-     - The CI run in the README and Attempts at the sign-off budget. Open (pending). The bond wires added 1 to 3 % of time points, because the pvin ring already died within 4 ns. With the model bench the CI run of commit 5e3f111 took 58 min 26 s and 383 CPU minutes, that of commit 8846b06, on the same cells and a slower machine, 94 min 57 s and 636 CPU minutes, and that of commit 05abe64, with the power core's TopMetal2 redrawn, 73 min 58 s and 488 CPU minutes. Every 30 mA row now reads the model bench's transistor run and load_30ma has left the sign-off (9 % fewer time points): the CI run of commit 8838f0e took 49 min 51 s and 306 CPU minutes, most of the fall from a time point costing about a quarter less in that session.
+     - The CI run in the README and Attempts at the sign-off budget. Open (pending). The bond wires added 1 to 3 % of time points, because the pvin ring already died within 4 ns. With the model bench the CI run of commit 5e3f111 took 58 min 26 s and 383 CPU minutes, that of commit 8846b06, on the same cells and a slower machine, 94 min 57 s and 636 CPU minutes, and that of commit 05abe64, with the power core's TopMetal2 redrawn, 73 min 58 s and 488 CPU minutes. Every 30 mA row now reads the model bench's transistor run and load_30ma has left the sign-off (9 % fewer time points): the CI run of commit 8838f0e took 49 min 51 s and 306 CPU minutes, most of the fall from a time point costing about a quarter less in that session, and that of commit 4817809, with nearly the same time points, 44 min 29 s and 279 CPU minutes.
    * - R31
      - The extracted core was simulated with pre_layout=0 and the schematic core with pre_layout=1, so the two views differed in device capacitance as well as in wiring, and the README did not say which view signs off.
      - Minor

@@ -38,7 +38,7 @@ The IP has no synthesised logic, so it has no synthesis, place-and-route or timi
 
 ## Results
 
-Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only, pre_layout=0). The figures come from the sign-off run of `signoff/appvane.toml` by the `.ci/run` of commit 8838f0e, on a clean clone with an empty HOME, which ended SIGNOFF OPEN (every miss on the pending list, 47 of 50 rows met) for the models configuration and SIGNOFF PASS for the power core. Its cells are those of the run of commit 05abe64 (the power core with nineteen 4.67 um TopMetal2 stripes, Design failures, power_core). Every row at 30 mA reads the model bench's transistor run (9 us, measured from 3 us): regulates, regulates_typical and efficiency_30ma as the locked limits name them, and now also window_drift_30ma and gate_voltage_30ma, which read load_30ma (14 us, measured from 4 us) before; load_30ma has left the sign-off and runs only for `make sim`. Against the run of commit 05abe64 every figure of values.csv is the same to the last digit but those two rows: the 30 mA drift reads 0.01, 0.26, 0.51 and -0.71 mV at tt, ss_cold, ss_hot and ff_hot against -0.14, -0.09, 0.20 and -0.68 mV, and the 30 mA gate voltage 3.2152, 3.0158, 3.0437 and 3.5594 V against 3.2144, 3.0163, 3.0397 and 3.5593 V. The datasheet (`doc/datasheet.md`, generated from the same run) gives every row with its minimum, typical and maximum. Each package pin (pvin, pgnd, sw) is a 1 nH gold bond wire with its DC resistance and skin effect (`benches/board.inc`). Rows not met are in `signoff/pending` with their figures and reasons.
+Every block is simulated from its schematic except power_core, which is simulated as its extracted layout (capacitance only, pre_layout=0). The figures come from the sign-off run of `signoff/appvane.toml` by the `.ci/run` of commit 4817809, on a clean clone with an empty HOME and CI=true, which ended SIGNOFF OPEN (every miss on the pending list, 47 of 50 rows met) for the models configuration and SIGNOFF PASS for the power core. Its cells are those of the run of commit 05abe64 (the power core with nineteen 4.67 um TopMetal2 stripes, Design failures, power_core). Every row at 30 mA reads the model bench's transistor run (9 us, measured from 3 us): regulates, regulates_typical and efficiency_30ma as the locked limits name them, and window_drift_30ma and gate_voltage_30ma; load_30ma runs only for `make sim`. The extraction now writes the same netlist in every build (the same values as before in a fixed order, Design failures, power_core), and the model's vco_table and timing decks step at most 5 ns (Design failures, model). Against the run of commit 8838f0e, 121 of the 199 figures of values.csv are the same to the last digit, and the rest moved by less than the last digit that the table below gives, but for four: model_efficiency_1ma reads 78.68 % against 78.66 %, the 30-sample benches drew a sense ratio of -3.7 to 3.6 % against -3.6 to 3.8 % and a peak trip of 66.4 to 85.1 mA against 66.9 to 85.2 mA at 3 sigma (these benches see only the new extraction, which also writes the sense device before the high side now), and the shutdown current at ss_cold and ss_hot reads 0.039 against 0.036 uA. In the model bench table (Model, below) the model's own efficiencies moved by up to 0.05 points, with its VCO table now read at a 5 ns step. The datasheet (`doc/datasheet.md`, generated from the same run) gives every row with its minimum, typical and maximum. Each package pin (pvin, pgnd, sw) is a 1 nH gold bond wire with its DC resistance and skin effect (`benches/board.inc`). Rows not met are in `signoff/pending` with their figures and reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -67,10 +67,10 @@ Every block is simulated from its schematic except power_core, which is simulate
 | bias_startup, fast ramp / slow ramp / en (us) | 20 max | 0.70 | 0.78 | 0.76 | 0.59 | met (worst of the three cases) |
 | bias_current (uA) | 1.4 to 3.0 | 2.07 | 1.56 | 2.00 | 2.77 | met |
 | bias_ready_early | 0 | 0 | 0 | 0 | 0 | met |
-| shutdown_current at 85 C, stretch (uA) | 1 max | 0.18 | 0.036 | 0.036 | 0.48 | met |
-| sense_ratio_spread, 30 samples (%) | -5 to 5 | -3.6 to 3.8 (3 sigma) | | | | met |
+| shutdown_current at 85 C, stretch (uA) | 1 max | 0.18 | 0.039 | 0.039 | 0.48 | met |
+| sense_ratio_spread, 30 samples (%) | -5 to 5 | -3.7 to 3.6 (3 sigma) | | | | met |
 | ea_offset_spread, 30 samples (mV) | -10 to 10 | -4.7 to 5.5 (3 sigma) | | | | met |
-| peak_trip_spread, 30 samples (mA) | 60 to 105 | 66.9 to 85.2 (3 sigma) | | | | met |
+| peak_trip_spread, 30 samples (mA) | 60 to 105 | 66.4 to 85.1 (3 sigma) | | | | met |
 | vco_clamp_spread, 30 samples (MHz) | 1.7 to 2.3 | 1.825 to 2.061 | | | | met |
 | zcd_trip_spread, 30 samples (mA) | -10 to 15 | -9.3 to 11.3 (3 sigma) | | | | met |
 | vco_clamp, block (MHz) | 1.7 to 2.3 | 1.943 | 1.877 | 1.764 | 1.979 | met |
@@ -85,12 +85,12 @@ Every block is simulated from its schematic except power_core, which is simulate
 | zcd_delay, block (ns) | 20 max | 17.4 | 18.9 | 16.0 | 16.4 | met |
 | pwm_logic_sequences, failures | 0 | 0 | 0 | 0 | 0 | met |
 | pwm_blanking (ns) | 40 to 60 | 49.2 | 53.9 | 52.3 | 44.8 | met |
-| model_efficiency_1ma, from the model (%) | 70 min | 78.66 |  |  |  | met (row at tt) |
+| model_efficiency_1ma, from the model (%) | 70 min | 78.68 |  |  |  | met (row at tt) |
 | model_agreement, efficiency at 30 mA, model against transistors (points) | 3 max | 0.49 | 0.31 | 0.48 | 0.01 | met |
 | model_simulator_mismatches, Icarus against Verilator | 0 | 0 | 0 | 0 | 0 | met |
 | model_testbench_failures | 0 | 0 | 0 | 0 | 0 | met |
 
-The SFM-to-PWM handover shows in the switching frequency: 118 to 154 kHz at 2 mA and 1.77 to 1.97 MHz at 50 mA, where the VCO is clamped. A pulse at the floor carries about 12 nC, so 30 mA already runs near the clamp (1.75 to 1.97 MHz). Above the clamp the threshold rises with VE until the spill limit, which tops the threshold at 212 to 265 mA over the corners, so 100 mA from 2.2 V is carried at ss_hot. With VE at its bottom and the output above the foldback level the VCO stops (idle_edges), so a load below one floor pulse per VCO period no longer pumps the output up. The planted faults set_dominant_latch, floor_mirror_slip, zcd_replica_width and quiescent_mirror are caught in this configuration, and sense_gate_contact by LVS in the power core's. quiescent_mirror raises the zero-current comparator's bias eightfold, and the model bench, which takes the controller current from its characterisation, then read 59.51 % at 1 mA at tt in the sign-off run.
+The SFM-to-PWM handover shows in the switching frequency: 118 to 154 kHz at 2 mA and 1.77 to 1.97 MHz at 50 mA, where the VCO is clamped. A pulse at the floor carries about 12 nC, so 30 mA already runs near the clamp (1.75 to 1.97 MHz). Above the clamp the threshold rises with VE until the spill limit, which tops the threshold at 212 to 265 mA over the corners, so 100 mA from 2.2 V is carried at ss_hot. With VE at its bottom and the output above the foldback level the VCO stops (idle_edges), so a load below one floor pulse per VCO period no longer pumps the output up. The planted faults set_dominant_latch, floor_mirror_slip, zcd_replica_width and quiescent_mirror are caught in this configuration, and sense_gate_contact by LVS in the power core's. quiescent_mirror raises the zero-current comparator's bias eightfold, and the model bench, which takes the controller current from its characterisation, then read 59.54 % at 1 mA at tt in the sign-off run.
 
 The phase margin at 50 mA reads 64.8 to 69.7 degrees with the crossover at 112 to 131 kHz, with tones on odd multiples of 62.5 kHz (62.5, 187.5, 312.5 and 437.5 kHz), so second-order products of the tones fall between them. The margin is interpolated between tones three times apart, which the measure's tests put within about 1.4 degrees on known loops. At 5 mA and tt the margin is 74.9 degrees at 26.9 kHz, but the half-amplitude runs in Long runs show that figure moving with the tone amplitude, so it stands as an estimate in `signoff/pending`.
 
@@ -113,36 +113,36 @@ With the doubled capacitance the high side's gate stays longer on its Miller pla
 
 The plot shows the last 4 us of load_30ma at tt, from `make sim` on a fresh clone of commit f78365e with nothing built before it (10 min 14 s, schematic with the power core extracted, the circuit of the sign-off run). The converter runs near the 2 MHz clamp (1.87 MHz) with pulses near 102 mA, and between pulses the damping switch holds sw at vout.
 
-The whole of CI (`.ci/run` on a clean clone of commit 8838f0e, with an empty HOME, on an 8-core machine where nothing else ran) exited 0 after 49 min 51 s and 306 CPU minutes (user and system time of the whole run, from `/usr/bin/time`). load_30ma no longer runs in it, which takes out about 208 000 of the 2.36 million time points of the rows (54 156 at tt, 51 588 at ss_cold, 47 126 at ss_hot and 55 094 at ff_hot in the run of commit 05abe64); every other bench wrote the same time points as in that run. Each time point also cost about a quarter less in this session (load_step at tt: 102 665 points in 1219 s against 1631 s), load_30ma held 3521 of the 25 843 run seconds of the table in that run (14 %), so of the fall from 488 CPU minutes (the `.ci/run` of commit 05abe64, 73 min 58 s) about a third is the work and the rest is the machine. The cost of a time point has varied between sessions by up to about 1.6 times (load_30ma at tt: 54 156 points in 942 s, 54 113 in 1220 s and 54 090 in 774 s in earlier runs). The aim is 30 minutes and 200 CPU minutes with the model bench, and a 2-core machine can't finish more than about 220 CPU minutes within CI's 120 minutes, so the miss stands in `signoff/pending` (ci_budget). The model bench runs its 9 us transistor run at 30 mA and its characterisation at every corner, and again at tt for its fault. The run wrote 2.15 million time points in the rows and 0.29 million in the four faults, counted as in the table below.
+The whole of CI (`.ci/run` on a clean clone of commit 4817809, with an empty HOME, CI=true and no standard input, on an 8-core machine where nothing else ran) exited 0 after 44 min 29 s and 279 CPU minutes (user and system time of the whole run, from `/usr/bin/time`). Against the run of commit 8838f0e (49 min 51 s, 306 CPU minutes) the benches wrote nearly the same time points (the model bench about 1 400 more at each corner, from its two decks now stepping at most 5 ns), and each time point cost about 13 % less in this session (load_step at tt: 102 673 points in 1058 s against 102 665 in 1219 s). The cost of a time point has varied between sessions by up to about 1.6 times (load_30ma at tt: 54 156 points in 942 s, 54 113 in 1220 s and 54 090 in 774 s in earlier runs). The aim is 30 minutes and 200 CPU minutes with the model bench, and a 2-core machine can't finish more than about 220 CPU minutes within CI's 120 minutes, so the miss stands in `signoff/pending` (ci_budget). The model bench runs its 9 us transistor run at 30 mA and its characterisation at every corner, and again at tt for its fault. The run wrote 2.16 million time points in the rows and 0.29 million in the four faults, counted as in the table below.
 
 | Bench | Converter time | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| load_2ma | 60 us | 44 966, 397 s | 43 521, 356 s | 41 898, 359 s | 48 661, 513 s |
-| load_50ma | 12 us | 47 223, 646 s | 41 386, 501 s | 38 842, 496 s | 47 074, 598 s |
-| load_step | 33.5 us | 102 665, 1219 s | 91 666, 1047 s | 85 195, 977 s | 104 514, 1214 s |
-| loop_gain | 18 us | 69 989, 817 s | 63 102, 772 s | 58 276, 671 s | 69 973, 789 s |
-| loop_gain_5ma | 55 us | 59 647, 521 s |  |  |  |
-| ccm_100ma, 2.2 V | 12 us | 39 969, 436 s |  | 36 026, 379 s |  |
-| model | 9 us and 7 decks | 64 391, 620 s | 63 194, 598 s | 57 771, 527 s | 63 106, 608 s |
-| shutdown | 4 us | 414, 6 s | 409, 6 s | 409, 6 s | 419, 22 s |
-| vco_peak | 4 runs | 28 440, 150 s | 25 576, 136 s | 23 307, 126 s | 27 273, 140 s |
-| peak_delay | 2 runs | 6 495, 19 s | 6 355, 16 s | 6 135, 15 s | 6 420, 17 s |
-| zcd_trip | 7.6 us | 9 324, 22 s | 9 740, 21 s | 9 296, 22 s | 8 984, 19 s |
-| bias_startup | 3 runs | 10 373, 15 s | 10 353, 16 s | 10 323, 15 s | 10 354, 15 s |
-| pwm_logic | 2 us | 21 383, 14 s | 21 127, 14 s | 20 910, 13 s | 21 375, 14 s |
+| load_2ma | 60 us | 44 959, 452 s | 43 533, 376 s | 41 903, 324 s | 48 648, 414 s |
+| load_50ma | 12 us | 47 222, 560 s | 41 391, 487 s | 38 841, 441 s | 47 072, 578 s |
+| load_step | 33.5 us | 102 673, 1058 s | 91 688, 989 s | 85 211, 860 s | 104 521, 1043 s |
+| loop_gain | 18 us | 69 981, 727 s | 63 072, 700 s | 58 315, 620 s | 69 962, 670 s |
+| loop_gain_5ma | 55 us | 59 666, 433 s |  |  |  |
+| ccm_100ma, 2.2 V | 12 us | 39 956, 388 s |  | 36 021, 331 s |  |
+| model | 9 us and 7 decks | 65 799, 580 s | 65 222, 567 s | 59 571, 524 s | 64 421, 602 s |
+| shutdown | 4 us | 414, 5 s | 409, 18 s | 409, 19 s | 419, 20 s |
+| vco_peak | 4 runs | 28 440, 134 s | 25 572, 117 s | 23 320, 107 s | 27 288, 125 s |
+| peak_delay | 2 runs | 6 495, 15 s | 6 356, 15 s | 6 134, 14 s | 6 420, 15 s |
+| zcd_trip | 7.6 us | 9 319, 18 s | 9 738, 19 s | 9 298, 18 s | 8 979, 17 s |
+| bias_startup | 3 runs | 10 373, 15 s | 10 353, 14 s | 10 323, 16 s | 10 354, 15 s |
+| pwm_logic | 2 us | 21 383, 13 s | 21 127, 13 s | 20 910, 12 s | 21 375, 13 s |
 
-Each cell gives the time points ("No. of Data Rows" of the run logs; for the model bench the rows that its characterisation decks record in its runs.txt, plus those of its transistor run) and the run seconds, from the start of the deck (for the model bench, of its command) to the end of its log, with eight simulations sharing the eight cores. The run logs carry no CPU time of their own. The model bench's characterisation decks recorded 155.5 CPU seconds at tt (foldback 67.1, vco_table 31.0, supply 25.4, timing 25.0, gate_charge 2.9, zero_current 2.1, switch 2.0), and its transistor run took 447 s at tt. The 30-sample mismatch benches at tt wrote 72 000 (ea_offset), 60 030 (sense_match), 50 871 (peak_trip_match), 190 540 (zcd_trip_match) and 99 100 (vco_clamp_match) time points.
+Each cell gives the time points ("No. of Data Rows" of the run logs; for the model bench the rows that its characterisation decks record in its runs.txt, plus those of its transistor run) and the run seconds, from the start of the deck (for the model bench, of its command) to the end of its log, with eight simulations sharing the eight cores. The run logs carry no CPU time of their own. The model bench's characterisation decks recorded 126.4 CPU seconds at tt (foldback 53.2, vco_table 26.1, timing 22.6, supply 18.1, gate_charge 2.3, zero_current 2.2, switch 1.9), and its transistor run took 437 s at tt. The 30-sample mismatch benches at tt wrote 72 000 (ea_offset), 60 030 (sense_match), 50 868 (peak_trip_match), 190 566 (zcd_trip_match) and 99 100 (vco_clamp_match) time points.
 
 ## Model
 
-`model/appvane.sv` is a real-number SystemVerilog model of the converter and its board, described in the Real-number model note (`doc/model.md`). At each corner the model bench characterises the blocks through the sign-off's own netlists (switch resistances, gate charge, switching energy, the VCO and threshold table, the foldback, the comparator delays and offsets, and the controller current), runs the model at 30 and 1 mA in Icarus and in Verilator, and runs the transistors at 30 mA itself. In the sign-off run of commit 8838f0e:
+`model/appvane.sv` is a real-number SystemVerilog model of the converter and its board, described in the Real-number model note (`doc/model.md`). At each corner the model bench characterises the blocks through the sign-off's own netlists (switch resistances, gate charge, switching energy, the VCO and threshold table, the foldback, the comparator delays and offsets, and the controller current), runs the model at 30 and 1 mA in Icarus and in Verilator, and runs the transistors at 30 mA itself. In the sign-off run of commit 4817809:
 
 | Model bench | tt | ss_cold | ss_hot | ff_hot | Row |
 |---|---|---|---|---|---|
-| Efficiency at 30 mA, model (%) | 91.37 | 92.35 | 91.02 | 89.38 | |
+| Efficiency at 30 mA, model (%) | 91.37 | 92.36 | 91.03 | 89.38 | |
 | Efficiency at 30 mA, transistors (%) | 91.86 | 92.04 | 90.54 | 89.37 | |
 | model_agreement (points) | 0.49 | 0.31 | 0.48 | 0.01 | 3 max, met |
-| model_efficiency_1ma (%) | 78.66 | 84.60 | 81.18 | 72.13 | 70 min at tt, met |
+| model_efficiency_1ma (%) | 78.68 | 84.60 | 81.19 | 72.18 | 70 min at tt, met |
 | model_simulator_mismatches | 0 | 0 | 0 | 0 | 0, met |
 | model_testbench_failures | 0 | 0 | 0 | 0 | 0, met |
 

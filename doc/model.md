@@ -54,6 +54,8 @@ Controller:
 | iq_idle (uA) | supply: buck with vout at 1.3 V | 71.6 | 49.4 | 67.4 | 94.4 |
 | q_cycle (pC) | supply: first clamp cycle | 75.3 | 55.9 | 44.9 | 82.0 |
 
+The vco_table and timing decks step at most 5 ns since commit 4817809 (Design failures, model). In the sign-off run of that commit, whose power core also has the TopMetal2 stripes of commit 05abe64, these entries of the table read, at tt, ss_cold, ss_hot and ff_hot: f_clamp 1.949, 1.842, 1.758 and 1.974 MHz, t_peak 33.7, 42.6, 46.6 and 18.5 ns, e_switch 597.9, 386.0, 495.9 and 822.5 pJ, f at the top of VE 4.164, 2.727, 1.984 and 3.921 MHz, the threshold at the top of VE 212.4 mA at ss_hot and q_cycle 81.9 pC at ff_hot. Every other entry is the same at the digits given.
+
 The VCO table reads ten VE levels from 0.6 V to the amplifier's top. Above the spill limit the frequency leaves its clamp (4.16 MHz at the top of VE at tt), which is carried into the model as it is and stands in `signoff/pending` (vco_above_clamp).
 
 ## Model bench

@@ -148,3 +148,7 @@ The `.ci/run` of commit 8838f0e, on a clean clone with an empty HOME and an othe
 | Whole `.ci/run` | 73 min 58 s, 488 CPU minutes | 49 min 51 s, 306 CPU minutes |
 
 The time points of the rows fell by 9 % (208 000 of load_30ma, which held 3521 of the 25 843 run seconds of the README's table in the run of 05abe64, 14 %), but a time point cost about a quarter less in this session, so about a third of the fall in CPU minutes is the work and the rest is the machine. At the cost of a time point in the run of 05abe64 it would have taken about 410 to 450 CPU minutes (306 scaled by the ratios of run seconds above, or 488 scaled by the time points). The miss stands. The converter benches hold almost all of what is left, led by load_step (384 000 points over the four corners) and loop_gain (261 000).
+
+## One netlist for one drawing
+
+This is no attempt at the budget, but it measured it again. The extraction now writes the power core's netlist in a fixed order, and the model's vco_table and timing decks step at most 5 ns (Design failures, power_core and model). The `.ci/run` of commit 4817809, on a clean clone with an empty HOME and an otherwise idle 8-core machine, exited 0 after 44 min 29 s and 279 CPU minutes (`/usr/bin/time` over the whole run). The rows wrote 2.16 million time points against 2.15 million in the run of commit 8838f0e, about 1 400 more in the model bench at each corner, and a time point cost about 13 % less (load_step at tt: 102 673 points in 1058 s against 102 665 in 1219 s). The work did not change, so the miss stands.
