@@ -113,4 +113,4 @@ Each entry is a failure met while designing, with its symptom, its cause and the
 - **Body diode counted twice.** The first switching energy held the dead-time diode loss, which the model also runs in its own dead time (760 pJ at ss_hot, 0.65 mW of diode loss on top). The deck now integrates the diode's share and the characterisation takes it out (497 pJ at ss_hot).
 - **Model start-up two to three times slower than the transistors.** The first model took the foldback as a logistic of 50 mV width about the hold level, taking up to 90 % of the clamp. Its output was at 0.31 V at tt 140 us after en, against 0.72 V 148 us after en in startup_en. The foldback pair has a wide linear range, so the cell folds the frequency back nearly in proportion to vout (83 kHz at 0 V, 0.27, 0.77, 1.30 and 1.73 MHz at 0.15, 0.4, 0.65 and 0.9 V at tt). A foldback deck now reads the frequency at those five levels, and the model interpolates them. The model then gave 0.372, 0.513 and 0.720 V at 98, 130.6 and 148 us after en at tt (make transients on the clean clone of commit 5e3f111), against 0.37, 0.513 and 0.719 V in startup_en.
 - **Planted fault stopped the characterisation.** The first quiescent-mirror fault widened the peak comparator's nb reference tenfold. The comparator then never reached its static trip on the timing deck's slow ramp, and the bench failed with no figure, so the fault would have been caught by the bench's failure and not by the model's efficiency. The fault is now a slip in the bias cell's ib_zc output, which raises the zero-current comparator's current and leaves every deck running (controller current 217 uA at idle and model efficiency 59.5 % at 1 mA, tt, in a signoff sim of a patched copy).
-- **Characterisation stopped with 'timestep too small' in some netlist orders.** CI's sign-off failed at tt with every model row unmeasured, while our own .ci/run of the same commit passed: vco_table stopped at 1.479 us on node bat, just as the VCO's trip comparator fired. Runs of the characterisation with the power core's capacitor lines shuffled (the same values in another order) stopped in 2 of 8 orders at tt (vco_table) and 1 of 8 at ss_hot (timing, at the peak comparator's static trip on the slow ramp), and in none of 8 at ss_cold or ff_hot. Both decks met a regenerative edge from a 7 to 10 ns step. Their maximum step is now 5 ns, and the characterisation then ran through 12 orders at each corner, among them the 7 that had stopped (5 at tt, 2 at ss_hot). The two decks write about 1 400 more time points at a corner, against some 28 000 in the characterisation.
+- **Characterisation stopped with 'timestep too small' in some netlist orders.** CI's sign-off failed at tt with every model row unmeasured, while our own .ci/run of the same commit passed: vco_table stopped at 1.479 us on node bat, just as the VCO's trip comparator fired. Runs of the characterisation with the power core's capacitor lines shuffled (the same values in another order) stopped in 2 of 8 orders at tt (vco_table) and 1 of 8 at ss_hot (timing, at the peak comparator's static trip on the slow ramp), and in none of 8 at ss_cold or ff_hot. Both decks met a regenerative edge from a 7 to 10 ns step. Their maximum step is now 5 ns, and the characterisation then ran through 12 orders at each corner, among them the 7 that had stopped in these trials (5 at tt, 2 at ss_hot; four of them stopped in a trial with gmin raised to 1e-11, which did not help). The two decks write about 1 400 more time points at a corner, against some 28 000 in the characterisation.
